@@ -1,0 +1,28 @@
+* Whole-channel fixture
+* Supply ramp, bench bias current, a 100 kHz clock with 5 ns edges through 100 Ohm,
+* RST_N held low until 50 us, the 3 pF sampling capacitor and the electrode.
+.param code=10
+.param b0={floor(code/1)-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+
+VSUP vsup 0 PWL(0 0 20u {vdd})
+RSUP vsup vdd 1
+IBIAS 0 ibias DC 1u
+
+VCLK clk_drv 0 PULSE(0 {vdd} 25u 5n 5n 4.995u 10u)
+RCLK clk_drv clk 100
+VRSTN rstn_drv 0 PWL(0 0 50u 0 50.01u {vdd})
+RRSTN rstn_drv rst_n 100
+ESEL sel 0 vdd 0 1
+ET0 t0 0 vdd 0 {b0}
+ET1 t1 0 vdd 0 {b1}
+ET2 t2 0 vdd 0 {b2}
+ET3 t3 0 vdd 0 {b3}
+ET4 t4 0 vdd 0 {b4}
+
+XDUT pad out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 shoal_front
+XBUS out 0 cap_cmim w=44.7u l=44.7u
+XEL tis pad electrode

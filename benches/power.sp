@@ -1,0 +1,23 @@
+Channel power while recording
+.include cells/preamp.sp
+.include cells/afe.sp
+.include cells/shoal_front.sp
+.include benches/electrode.inc
+.include benches/channel_fixture.inc
+
+VTIS tis ref DC 0
+VSTIM stim_drv 0 DC 0
+RSTIM stim_drv stim 100
+
+.control
+save v(vsup) v(vdd) v(ibias) i(vsup) v(xdut.rst)
+tran 2u 6.5m 0 5u
+
+* supply and bias pin over 1 ms of RECORD, clock running
+let psup = -v(vsup) * i(vsup)
+meas tran supply_uw avg psup from=5.5m to=6.5m
+meas tran ibias_v avg v(ibias) from=5.5m to=6.5m
+let power_uw = supply_uw * 1e6 + 1u * ibias_v * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

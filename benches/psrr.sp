@@ -1,0 +1,30 @@
+Input-referred supply rejection
+.include cells/preamp.sp
+.include cells/afe.sp
+.include benches/afe_fixture.inc
+
+* pad source returned to REF
+VSIG src ref DC 0 AC 0
+RSIG src pad 50
+
+.control
+* pad to OUTP
+alter vsig acmag=1
+alter vsup acmag=0
+ac dec 20 100 200k
+set sigplot = $curplot
+let gsig = mag(v(xdut.outp))
+
+* supply to OUTP
+alter vsig acmag=0
+alter vsup acmag=1
+ac dec 20 100 200k
+let gsup = mag(v(xdut.outp))
+
+* input-referred rejection
+let psrr_db = 20*log10({$sigplot}.gsig/gsup)
+meas ac psrr_min_db min psrr_db from=100 to=5k
+meas ac psrr_100k_db find psrr_db at=100k
+meas ac psrr_1k_db find psrr_db at=1k
+.endc
+.end

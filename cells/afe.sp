@@ -1,0 +1,18 @@
+* Analog front end
+.subckt afe PAD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS
+
+XESD PAD IN VDD VSS esd_in
+XPRE IN REF OUTP SER SER_B RST RST_B IBOTA IUNIT T0 T1 T2 T3 T4 VDD VSS preamp
+XBIAS IBIAS FAST IBOTA IBBUF IUNIT REF VDD VSS bias
+XBUF OUTP BUFOUT IBBUF VDD VSS buffer
+XMUX BUFOUT OUT SEL VDD VSS mux_tg
+
+* estimated wire loads
+XWIN IN VSS cparasitic c=10f
+XWREF REF VSS cparasitic c=30f
+XWBUF BUFOUT VSS cparasitic c=15f
+XWIBO IBOTA VSS cparasitic c=20f
+XWIBB IBBUF VSS cparasitic c=20f
+XWIU IUNIT VSS cparasitic c=20f
+
+.ends afe

@@ -1,0 +1,81 @@
+* Bias currents and reference
+.subckt bias IBIAS FAST IBOTA IBBUF IUNIT REF VDD VSS
+
+* reference diode, 50 units of 1u/10u at 20 nA
+* XMN1 stacks a wide diode on top, so IBIAS itself is the first cascode gate and
+* carries no supply ripple. The mirror outputs sit about 0.2 V above VSS.
+XMN0 nb nb VSS VSS sg13_lv_nmos w=50u l=10u ng=50 as=17p ad=17p ps=100.68u pd=100.68u
+XMN1 IBIAS IBIAS nb VSS sg13_lv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
+
+* second cascode gate, 20 nA
+XMX0 nx0 nb VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXC px IBIAS nx0 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX1 px px VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX2 nc2 px VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX3 nc2 nc2 nch VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX4 nch nch nca VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX5 nca nca VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PMOS cascode gate for the REF mirror
+XMX6 pca pca VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX7 pcas pcas pca VDD sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMX8 pcas IBIAS nx8 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX9 nx8 nb VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OTA reference, 12 units (0.24 uA)
+XMO0 no0 nb VSS VSS sg13_lv_nmos w=12u l=10u ng=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMO1 IBOTA IBIAS no0 VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* buffer reference, 5 units (0.1 uA)
+XMF0 nf0 nb VSS VSS sg13_lv_nmos w=5u l=10u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMF1 IBBUF IBIAS nf0 VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* trim unit, ten units in series (2 nA)
+XMU0 nu1 nb VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU1 nu2 nb nu1 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 nu3 nb nu2 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3 nu4 nb nu3 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4 nu5 nb nu4 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5 nu6 nb nu5 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6 nu7 nb nu6 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7 nu8 nb nu7 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU8 nu9 nb nu8 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU9 nu10 nb nu9 VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUC IUNIT IBIAS nu10 VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* start-up boost, ten units in parallel (0.2 uA) while FAST is high
+XMS0 ns0 nb VSS VSS sg13_lv_nmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Thick-oxide switches, because thin-oxide ones leak about 1 nA at ff_hot with FAST low.
+XMS1 ns1 FAST nsm VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 nsm FAST ns0 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC IUNIT IBIAS ns1 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* REF sink, 10 units (0.2 uA), two cascodes
+XMR0 nr0 nb VSS VSS sg13_lv_nmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMR1 nr1 IBIAS nr0 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMR2 pd nc2 nr1 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* REF mirror, 0.1 uA per 2u/4u unit, 2 to 5
+* The narrow output cascode keeps its drain and overlap capacitance, which carry supply ripple, off REF.
+XMP0 np0 pd VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP1 pd pcas np0 VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2 np2 pd VDD VDD sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMP3 REF pcas np2 VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* gate decoupling
+* Both gates are tied to VDD so that they follow supply ripple, because the drain
+* capacitance of XMR2 to VSS would otherwise let REF pick up ripple above 1 kHz.
+XCPD pd VDD cap_cmim w=25u l=25u
+XCPC pcas VDD cap_cmim w=18u l=18u
+XCPX px VDD cap_cmim w=18u l=18u
+
+* second cascode gate filter
+XCN2 nc2 VSS cap_cmim w=18u l=18u
+
+* REF load, 0.5 uA into 0.7 MOhm with 3.75 pF across it
+XR0 REF nrr1 VSS rppd w=0.5u l=344u
+XR1 nrr1 nrr2 VSS rppd w=0.5u l=344u
+XR2 nrr2 nrr3 VSS rppd w=0.5u l=344u
+XR3 nrr3 VSS VSS rppd w=0.5u l=344u
+XCR REF VSS cap_cmim w=50u l=50u
+.ends bias
