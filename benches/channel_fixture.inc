@@ -1,7 +1,7 @@
 * Whole-channel fixture
 * Supply ramp, bench bias current, a 100 kHz clock with 5 ns edges through 100 Ohm,
-* RST_N held low until 50 us, the 3 pF sampling capacitor and the electrode.
-.param code=10
+* RST_N held low until trst, the 3 pF sampling capacitor and the electrode.
+.param code=10 trst=50u
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -10,11 +10,13 @@
 
 VSUP vsup 0 PWL(0 0 20u {vdd})
 RSUP vsup vdd 1
+* supply decoupling, as the macro's own well and wiring capacitance would give
+XDEC vdd 0 cap_cmim w=20u l=20u
 IBIAS 0 ibias DC 1u
 
 VCLK clk_drv 0 PULSE(0 {vdd} 25u 5n 5n 4.995u 10u)
 RCLK clk_drv clk 100
-VRSTN rstn_drv 0 PWL(0 0 50u 0 50.01u {vdd})
+VRSTN rstn_drv 0 PWL(0 0 {trst} 0 {trst+10n} {vdd})
 RRSTN rstn_drv rst_n 100
 ESEL sel 0 vdd 0 1
 ET0 t0 0 vdd 0 {b0}
@@ -23,6 +25,6 @@ ET2 t2 0 vdd 0 {b2}
 ET3 t3 0 vdd 0 {b3}
 ET4 t4 0 vdd 0 {b4}
 
-XDUT pad out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 shoal_front
+XDUT pad out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 shoal_front_gl
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 XEL tis pad electrode

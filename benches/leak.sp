@@ -5,6 +5,8 @@ Pad leakage
 
 * kit analog pad cell between the electrode side and PAD
 .param vpad=0
+* blanking is S_ser open and S_rst closed
+.param rst={1-ser}
 VIOVDD iovdd 0 DC 3.3
 XPADCELL 0 vdd 0 iovdd pad padres sg13g2_IOPadAnalog
 VPAD src ref DC {vpad}
@@ -12,16 +14,11 @@ RPAD src pad 1k
 
 .control
 let worst = 0
-foreach mode record blank
+let mode = 0
+foreach ser_value 1 0
   let mode_worst = 0
   foreach offset -0.15 0 0.15
-    if $mode eq record
-      alterparam ser=1
-      alterparam rst=0
-    else
-      alterparam ser=0
-      alterparam rst=1
-    end
+    alterparam ser=$ser_value
     alterparam vpad=$offset
     reset
     op
@@ -29,17 +26,28 @@ foreach mode record blank
     if ipad > mode_worst
       let mode_worst = ipad
     end
-    if $mode eq record
-      let x_offset_mv = (v(xdut.outp) - v(xdut.xpre.x)) * 1e3
-    end
   end
-  echo "pad_pa_$mode = $&mode_worst"
+  if mode = 0
+    echo "pad_record_pa = $&mode_worst"
+  else
+    echo "pad_blank_pa = $&mode_worst"
+  end
   if mode_worst > worst
     let worst = mode_worst
   end
+  let mode = mode + 1
 end
 let pad_leak_pa = worst
 echo "pad_leak_pa = $&pad_leak_pa"
-echo "outp_minus_x_mv = $&x_offset_mv"
+
+* offset of OUTP from X while recording
+* Current into X other than the transconductor's shows up as I/gm_f here, together
+* with the transconductor's own offset.
+alterparam ser=1
+alterparam vpad=0
+reset
+op
+let outp_minus_x_mv = (v(xdut.outp) - v(xdut.xpre.x)) * 1e3
+echo "outp_minus_x_mv = $&outp_minus_x_mv"
 .endc
 .end

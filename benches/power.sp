@@ -1,7 +1,8 @@
 Channel power while recording
 .include cells/preamp.sp
 .include cells/afe.sp
-.include cells/shoal_front.sp
+.include benches/cosim/blank_seq_gl.inc
+.include benches/cosim/shoal_front_gl.sp
 .include benches/electrode.inc
 .include benches/channel_fixture.inc
 

@@ -1,7 +1,8 @@
 Recovery after a stimulation pulse
 .include cells/preamp.sp
 .include cells/afe.sp
-.include cells/shoal_front.sp
+.include benches/cosim/blank_seq_gl.inc
+.include benches/cosim/shoal_front_gl.sp
 .include benches/electrode.inc
 .include benches/channel_fixture.inc
 
@@ -28,9 +29,9 @@ let t_check = blank_end_s + 1m
 meas tran outp_check find v(xdut.xafe.outp) at=$&t_check
 
 * input-referred at the lowest allowed gain, 32.5 dB
-let residual_uv = abs(outp_check - pre) / 42.17 * 1e6
+let residual_uv = abs(outp_check - $&pre) / 42.17 * 1e6
 let after_pulse = time > 15.49m
-let excursion_mv = vecmax(abs(v(xdut.xafe.outp) - pre) * after_pulse) * 1e3
+let excursion_mv = vecmax(abs(v(xdut.xafe.outp) - $&pre) * after_pulse) * 1e3
 echo "residual_uv = $&residual_uv"
 echo "excursion_mv = $&excursion_mv"
 echo "prepulse_drift_uv = $&drift_uv"

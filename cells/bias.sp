@@ -50,17 +50,18 @@ XMS1 ns1 FAST nsm VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMS2 nsm FAST ns0 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSC IUNIT IBIAS ns1 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* REF sink, 10 units (0.2 uA), two cascodes
-XMR0 nr0 nb VSS VSS sg13_lv_nmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMR1 nr1 IBIAS nr0 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMR2 pd nc2 nr1 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* REF sink, 25 units (0.5 uA), two cascodes
+* The mirror runs 1:1 so that the sink's flicker reaches REF without gain.
+XMR0 nr0 nb VSS VSS sg13_lv_nmos w=25u l=10u ng=25 as=8.5p ad=8.5p ps=50.68u pd=50.68u
+XMR1 nr1 IBIAS nr0 VSS sg13_lv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
+XMR2 pd nc2 nr1 VSS sg13_lv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
 
-* REF mirror, 0.1 uA per 2u/4u unit, 2 to 5
-* The narrow output cascode keeps its drain and overlap capacitance, which carry supply ripple, off REF.
-XMP0 np0 pd VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP1 pd pcas np0 VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2 np2 pd VDD VDD sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMP3 REF pcas np2 VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* REF mirror, 1:1 at 0.5 uA
+* Each side is 400 um2 of gate because its flicker current sets most of the REF noise.
+XMP0 np0 pd VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMP1 pd pcas np0 VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP2 np2 pd VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMP3 REF pcas np2 VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * gate decoupling
 * Both gates are tied to VDD so that they follow supply ripple, because the drain
@@ -72,10 +73,10 @@ XCPX px VDD cap_cmim w=18u l=18u
 * second cascode gate filter
 XCN2 nc2 VSS cap_cmim w=18u l=18u
 
-* REF load, 0.5 uA into 0.7 MOhm with 3.75 pF across it
-XR0 REF nrr1 VSS rppd w=0.5u l=344u
-XR1 nrr1 nrr2 VSS rppd w=0.5u l=344u
-XR2 nrr2 nrr3 VSS rppd w=0.5u l=344u
-XR3 nrr3 VSS VSS rppd w=0.5u l=344u
+* REF load, 0.5 uA into 0.69 MOhm with 3.75 pF across it
+XR0 REF nrr1 VSS rppd w=0.5u l=339u
+XR1 nrr1 nrr2 VSS rppd w=0.5u l=339u
+XR2 nrr2 nrr3 VSS rppd w=0.5u l=339u
+XR3 nrr3 VSS VSS rppd w=0.5u l=339u
 XCR REF VSS cap_cmim w=50u l=50u
 .ends bias

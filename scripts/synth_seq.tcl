@@ -25,10 +25,20 @@ read_verilog -overwrite $out/blank_latch.v
 hierarchy -check -top blank_seq
 synth -top blank_seq -flatten
 
+# Buffer the clock
+# The clock reaches the macro with edges of a few ns. One buffer gives the
+# flip-flops sharp edges and shows the pin a single load.
 # Map to the kit's cells
 dfflibmap -liberty $lib
 abc -liberty $lib
 opt_merge
+opt_clean -purge
+
+# Buffer the clock
+# The clock reaches the macro with edges of a few ns. One buffer gives the
+# flip-flops sharp edges and shows the pin a single load.
+setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/w:CLK
+clkbufmap -buf sg13g2_buf_4 X:A
 opt_clean -purge
 
 # Tie constants and split aliases
