@@ -3,20 +3,26 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/shoal_front.toml
 
-.PHONY: all build gmid test tt signoff clean
+.PHONY: all setup build gmid seq-cosim test tt signoff clean
 
 all: build
 
-build: gmid seq
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+build: gmid seq seq-cosim
 
 gmid:
 	$(PYTHON) scripts/gmid.py --corner tt --temp 27 --vds 0.4
 
-test: build
+seq-cosim: seq
+	$(PYTHON) scripts/seq_cosim.py
+
+test: setup build
 	$(PYTHON) -m pytest -q tests
 
-tt: build
-	signoff sim $(CONFIG) function --corner tt
+tt: setup build
+	signoff sim $(CONFIG) function --corner tt --samples 0
 
 signoff: build
 	signoff run $(CONFIG)
@@ -24,4 +30,4 @@ signoff: build
 clean:
 	rm -rf build
 
--include mk/*.mk
+include mk/seq.mk

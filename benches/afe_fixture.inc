@@ -26,3 +26,8 @@ ET4 t4 0 vdd 0 {b4}
 
 XDUT pad out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 afe
 XBUS out 0 cap_cmim w=44.7u l=44.7u
+
+* operating-point hints
+* Newton's method started from zero can run the picoamp nodes into NaN, so the loop
+* nodes start near their working values. They are starting guesses only.
+.nodeset v(ref)=0.35 v(xdut.xpre.x)=0.35 v(xdut.outp)=0.35

@@ -23,7 +23,7 @@ foreach ser_value 1 0
     reset
     op
     let ipad = abs(i(vpad)) * 1e12
-    if ipad > mode_worst
+    if ipad gt mode_worst
       let mode_worst = ipad
     end
   end
@@ -32,7 +32,7 @@ foreach ser_value 1 0
   else
     echo "pad_blank_pa = $&mode_worst"
   end
-  if mode_worst > worst
+  if mode_worst gt worst
     let worst = mode_worst
   end
   let mode = mode + 1

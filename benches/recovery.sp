@@ -24,13 +24,13 @@ let drift_uv = abs(pre_late - pre_early) / 42.17 * 1e6
 
 * end of blanking, when S_rst opens after RECONNECT
 let rst_mid = v(xdut.rst) - 0.5 * v(vdd)
-meas tran blank_end_s when rst_mid=0 fall=last
+meas tran blank_end_s when rst_mid=0 fall=last from=15.49m
 let t_check = blank_end_s + 1m
 meas tran outp_check find v(xdut.xafe.outp) at=$&t_check
 
 * input-referred at the lowest allowed gain, 32.5 dB
 let residual_uv = abs(outp_check - $&pre) / 42.17 * 1e6
-let after_pulse = time > 15.49m
+let after_pulse = time gt 15.49m
 let excursion_mv = vecmax(abs(v(xdut.xafe.outp) - $&pre) * after_pulse) * 1e3
 echo "residual_uv = $&residual_uv"
 echo "excursion_mv = $&excursion_mv"

@@ -85,7 +85,7 @@ end
 * worst reset case
 let pm_record_deg = $pm_record
 let pm_reset_deg = $pm_reset
-if $pm_reset_open < $pm_reset
+if $pm_reset_open lt $pm_reset
   let pm_reset_deg = $pm_reset_open
 end
 echo "pm_record_deg = $&pm_record_deg"

@@ -13,15 +13,16 @@ VSTIM stim_drv 0 DC 0
 RSTIM stim_drv stim 100
 
 .control
+save @n.xdut.xafe.xpre.xfb.xm1a.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1c.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1d.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1e.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1f.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1g.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1h.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm2.nsg13_hv_pmos[ids]
 save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast)
 tran 2u 12m 0 5u
 
 * final level and last excursion beyond 10 mV
 meas tran outp_final avg v(xdut.xafe.outp) from=11.5m to=12m
-let outside = abs(v(xdut.xafe.outp) - $&outp_final) > 10m
+let outside = abs(v(xdut.xafe.outp) - $&outp_final) gt 10m
 let tlast = vecmax(time * outside)
 let settle_ms = (tlast - 21u) * 1e3
-if settle_ms < 0
+if settle_ms lt 0
   let settle_ms = 0
 end
 echo "settle_ms = $&settle_ms"
@@ -30,5 +31,14 @@ echo "settle_ms = $&settle_ms"
 let rst_mid = v(xdut.rst) - 0.5 * v(vdd)
 meas tran init_end_s when rst_mid=0 fall=1 from=100u
 meas tran ref_v find v(ref) at=1m
+
+* transconductor tail at the end of INIT against its final value
+let tail = abs(@n.xdut.xafe.xpre.xfb.xm1a.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1c.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1d.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1e.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1f.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1g.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1h.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm2.nsg13_hv_pmos[ids])
+let t_before_end = init_end_s - 1u
+meas tran tail_init_a find tail at=$&t_before_end
+meas tran tail_final_a avg tail from=11.5m to=12m
+let tail_error_pct = abs(tail_init_a / tail_final_a - 1) * 100
+echo "tail_error_pct = $&tail_error_pct"
+
 .endc
 .end

@@ -48,12 +48,13 @@ module blank_seq (
     // Clear the STIM pipeline while the stimulator drives or in reset
     assign listen = RST_N & ~STIM;
 
+    // Step the timer
+    // Zeros are shifted in after INIT, so the timer settles and stops toggling.
+    assign timer_step = timer_next(timer);
+
     // Time INIT and FAST
     // RST_N is released asynchronously. Only timer[0] can miss the first
     // edge, which moves the end of INIT by one clock and nothing else.
-    // Shift zeros in after INIT, so the timer settles and stops toggling
-    assign timer_step = timer_next(timer);
-
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
             timer     <= '0;

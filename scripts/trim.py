@@ -171,6 +171,11 @@ RSIG src pad 50
 * recording: SER and RST_B at VDD, RST, SER_B and FAST at VSS, SEL at VDD
 XDUT pad out ref ibias vdd 0 0 vdd 0 vdd t0 t1 t2 t3 t4 vdd 0 afe
 XBUS out 0 cap_cmim w=44.7u l=44.7u
+
+* operating-point hints
+* Starting guesses for the loop nodes, because Newton's method from zero can run the
+* picoamp nodes into NaN.
+.nodeset v(ref)=0.35 v(xdut.xpre.x)=0.35 v(xdut.outp)=0.35
 .end
 """
 
