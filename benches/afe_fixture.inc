@@ -30,4 +30,4 @@ XBUS out 0 cap_cmim w=44.7u l=44.7u
 * operating-point hints
 * Newton's method started from zero can run the picoamp nodes into NaN, so the loop
 * nodes start near their working values. They are starting guesses only.
-.nodeset v(ref)=0.35 v(xdut.xpre.x)=0.35 v(xdut.outp)=0.35
+.nodeset v(ref)=0.35 v(xdut.xpre.x)=0.35 v(xdut.outp)=0.35 v(xdut.xpre.itail)=0.82 v(xdut.xpre.xfb.n1)=0.285 v(xdut.iunit)=0.7

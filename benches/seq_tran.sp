@@ -28,7 +28,9 @@ XLFAST fast 0 cparasitic c=20f
 
 .control
 save v(vdd) v(clk) v(stim) v(rst_n) v(ser) v(ser_b) v(rst) v(rst_b) v(fast)
-tran 10u 8m
+* Keep the step at 100 ns. With 1 us or 10 us, ngspice 45 returned flip-flop
+* states that the logic cannot reach (FAST never fell, INIT ended after 26 clocks).
+tran 100n 8m
 rusage totaltime
 
 * logic levels against half the supply

@@ -33,6 +33,9 @@ XWX x 0 cparasitic c=15f
 XWOUTP outp 0 cparasitic c=20f
 XWTAIL itail 0 cparasitic c=5f
 
+* operating-point hints, starting guesses only
+.nodeset v(ref)=0.35 v(x)=0.35 v(outp)=0.35 v(itail)=0.82 v(xfb.n1)=0.285 v(iunit)=0.7
+
 * Tian probe
 VINJ outa outp DC 0 AC 0
 IINJ 0 outa DC 0 AC 0

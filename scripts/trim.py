@@ -175,7 +175,7 @@ XBUS out 0 cap_cmim w=44.7u l=44.7u
 * operating-point hints
 * Starting guesses for the loop nodes, because Newton's method from zero can run the
 * picoamp nodes into NaN.
-.nodeset v(ref)=0.35 v(xdut.xpre.x)=0.35 v(xdut.outp)=0.35
+.nodeset v(ref)=0.35 v(xdut.xpre.x)=0.35 v(xdut.outp)=0.35 v(xdut.xpre.itail)=0.82 v(xdut.xpre.xfb.n1)=0.285 v(xdut.iunit)=0.7
 .end
 """
 
