@@ -49,5 +49,9 @@ reset
 op
 let outp_minus_x_mv = (v(xdut.outp) - v(xdut.xpre.x)) * 1e3
 echo "outp_minus_x_mv = $&outp_minus_x_mv"
+
+* current into X at the nominal 250 pS, an upper bound since the offset is included
+let ix_estimate_pa = abs(outp_minus_x_mv) * 1e-3 * 250e-12 * 1e12
+echo "ix_estimate_pa = $&ix_estimate_pa"
 .endc
 .end

@@ -4,25 +4,38 @@ Operating points of the picoamp nodes
 Failure
 -------
 
-The trim search and the ``leak`` bench stopped on operating points that
-ngspice could not find. Dynamic gmin, true gmin and source stepping all
-failed, and the transient operating point that ngspice falls back to landed
-in a false state (REF at 0.10 V, OUTP railed at 0.01 V) at code 0 and at
-70 C. The ``ac`` bench converged at tt only by dynamic gmin stepping.
+The trim search, the ``leak`` bench and single mismatch samples of the
+``psrr`` bench stopped on operating points that ngspice could not find.
+Dynamic gmin, true gmin and source stepping all failed, and the transient
+operating point that ngspice falls back to ended before the bias capacitors
+had charged, with REF at 0.10 to 0.15 V and OUTP railed near 0 V. Later
+runs read such a point as a figure (``psrr`` read -8 dB in one sample).
 
 Cause
 -----
 
 The trim divider's ladder, the feedback transconductor's mirror and the
-blanked TOP plate are nodes of picoamps or less, close to floating at DC.
-Newton's method needs a conductance to every node to start from, and gmin
-stepping alone did not give it one.
+blanked TOP plate are nodes of picoamps, close to floating at DC. With
+Newton's method started from zero, iterations ran the node voltages into
+NaN. A diagnostic run that replaced the kit's rppd resistors with ideal ones
+converged at once, so the r3_cmc resistor model at the extreme voltages of
+early iterations is part of the cause. A run that replaced the feedback
+transconductor with a 4 GOhm resistor also converged.
 
 Fix
 ---
 
 Every simulation runs with ``rshunt=1e15`` (``[spice]`` in the sign-off
-configuration), a 1 POhm conductance from each node to ground. At 0.35 V it
-carries 0.35 fA, a thousandth of the 0.3 pA budget for current into X, and
-the ``leak`` bench moved by less than 1 pA between 1e13 and 1e15. Every
-operating point of the benches then converges without stepping.
+configuration), a 1 POhm conductance from each node to ground, which carries
+0.35 fA at 0.35 V. The ``leak`` bench moved by less than 1 pA between 1e13
+and 1e15. The AC benches and the trim search start Newton's method from
+``.nodeset`` values of the loop, bias and resistor-chain nodes, taken from a
+converged operating point at tt.
+
+Status
+------
+
+Open in part. The ``ac``, ``noise``, ``psrr`` (with its ten samples),
+``stab`` and ``leak`` benches converge at every corner. The trim search
+still finds no operating point on the ss process at 27 C and in 8 of 20
+mismatch samples at tt, so those rows stand in the pending list.

@@ -1,0 +1,35 @@
+Sequencer at transistor level in the channel benches
+====================================================
+
+Failure
+-------
+
+The first whole-channel benches ran the synthesised sequencer as the kit's
+cells at transistor level. The ``function`` bench stopped with "timestep too
+small" at a clock edge after 70 us, and a profile of the first 200 us took
+71 s of CPU for 2858 time points, or about 6 minutes per simulated
+millisecond. The function, start-up and recovery benches simulate 12 to
+17.5 ms each at three corners, with ten mismatch samples of the recovery
+bench, which would take hours. The sequencer's own transistor-level deck
+(``benches/seq_tran.sp``, 42 cells, 774 transistors) also stops at a clock
+edge with a 1 Ohm supply and 5 ns clock edges, and with a maximum step of
+1 us or more the flip-flops reach states that the logic cannot reach.
+
+Cause
+-----
+
+Every clock edge forces the time step down to picoseconds and back up
+through about 80 points, and every point evaluates all PSP transistors of the
+channel. The flip-flops' internal nodes switch in tens of picoseconds.
+
+Fix
+---
+
+The whole-channel benches run the same synthesised gate-level netlist
+(``build/blank_seq/blank_seq.v``) in Icarus through ngspice's d_cosim, with
+the kit's ``sg13g2_buf_1`` at transistor level driving each switch line
+(``benches/cosim``). The function bench then takes under 2 minutes at tt. The
+logic itself is checked in Icarus by the ``seq`` bench on the RTL and on the
+netlist, and the stock flow times the routed netlist. The channel at
+transistor level with the kit's cells is not shown by any run, and stays in
+the pending list.
