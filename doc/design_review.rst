@@ -6,7 +6,7 @@ faults below were found by working concrete cases through it. A second review
 of the plan added cases R2-1 to R2-5, and simulation of the first cut added
 S-1 to S-5. Each line names the run that shows it closed, or states why it is
 still open. Figures come from ``signoff run signoff/shoal_front.toml`` on the
-schematic (no layout is drawn yet), in the run recorded in the datasheet.
+schematic (no layout is drawn yet), in the run that the datasheet quotes.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,9 @@ schematic (no layout is drawn yet), in the run recorded in the datasheet.
      - REF is a current into rppd with 3.75 pF, and the sequencer's FAST
        output raises the trim unit current 100 times for the first 32 clocks
        of INIT.
-     - ``startup`` bench: closed, settle_ms 0.011 ms at tt (see datasheet
-       for every corner).
+     - ``startup`` bench: closed. OUTP stays within 10 mV of its final level
+       from 0.011 ms after RST_N rises at ss_cold, and sooner at tt and
+       ff_hot.
    * - DR-2
      - Recovery at 70 C with a 3-sigma transconductor offset and 1 pA into X
        left 142 uV at the input.
@@ -40,8 +41,9 @@ schematic (no layout is drawn yet), in the run recorded in the datasheet.
      - High
      - The divider gives (0.71 + 0.0285 code) times nominal with a fixed part
        of 25 units, and the transconductor is centred on code 10 (R2-3).
-     - ``trim`` bench prints the corner at codes 0, 16 and 31 and the code it
-       finds. Open where the bench finds no operating point (S-5).
+     - ``trim`` bench: 66.6, 109.6 and 151.3 Hz at codes 0, 16 and 31 at tt
+       (76.8, 125.7 and 173.2 Hz on ff), code 12 found at tt and code 7 on
+       ff. Open on ss, where the search finds no operating point (S-5).
    * - DR-4
      - A 7 Hz REF filter cannot be built, and without it supply rejection
        failed at 38.9 dB.
@@ -49,7 +51,11 @@ schematic (no layout is drawn yet), in the run recorded in the datasheet.
      - REF from a cascoded PMOS mirror of IBIAS into rppd to VSS. The
        ss_cold operating point with the thick-oxide pair is in S-1.
      - ``psrr`` bench: 40.1 to 40.9 dB over the corners, met with little
-       margin (S-3).
+       margin (S-3). One-off operating-point runs at ss_cold with the inputs
+       at REF (0.382 V there), outside CI: OTA tail 65 mV and input pair
+       195 mV above saturation, NMOS output mirror 24 mV. The transconductor
+       at code 31 with its inputs at 0.44 V keeps its tail 136 mV below VDD,
+       and its deepest divider leg has 56 mV across it.
    * - DR-5
      - A pad source returned to VSS made REF ripple differential, and the
        electrode's diodes were silent in .noise.
@@ -61,8 +67,9 @@ schematic (no layout is drawn yet), in the run recorded in the datasheet.
      - The picoamp nodes were still settling when INIT ended.
      - Medium
      - INIT lasts 512 clocks with FAST for the first 32.
-     - ``startup`` bench at code 0 prints tail_error_pct, the distance of the
-       transconductor tail from its final value at the end of INIT.
+     - ``startup`` bench at code 0: the transconductor tail is within
+       0.011 % of its final value at the end of INIT at tt, and 0.003 % at
+       ff_hot. Closed.
    * - R2-1
      - The recovery row could read zero if the pulse came before the output
        settled after INIT.
