@@ -1,21 +1,30 @@
 # shoal-front build and checks
 SHELL := /bin/bash
-PYTHON ?= python3
 CONFIG := signoff/shoal_front.toml
+
+# build's own Python, first on PATH for every recipe and for signoff's commands
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
 .PHONY: all setup build gmid seq-cosim test tt signoff clean
 
 all: build
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
-build: gmid seq seq-cosim
+build: setup gmid seq seq-cosim
 
-gmid:
+gmid: setup
 	$(PYTHON) scripts/gmid.py --corner tt --temp 27 --vds 0.4
 
-seq-cosim: seq
+seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py
 
 test: setup build

@@ -10,11 +10,11 @@ $(SEQ_BUILD)/blank_seq.v: rtl/blank_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ_BUILD)
 	TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/synth.log -c scripts/synth_seq.tcl
 
-$(SEQ_BUILD)/blank_seq.sp: $(SEQ_BUILD)/blank_seq.v scripts/seq_spice.py
-	python3 scripts/seq_spice.py $< $@
+$(SEQ_BUILD)/blank_seq.sp: $(SEQ_BUILD)/blank_seq.v scripts/seq_spice.py | setup
+	$(PYTHON) scripts/seq_spice.py $< $@
 
 seq-bench: seq
-	python3 scripts/seq_bench.py
+	$(PYTHON) scripts/seq_bench.py
 
 seq-flow: seq
-	python3 flow/blank_seq/run.py
+	$(PYTHON) flow/blank_seq/run.py

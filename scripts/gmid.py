@@ -103,9 +103,17 @@ def table(device, length_um, vds, temp, corner, workdir):
 
 
 def lookup(rows, gm_id):
-    """Return the row whose gm/ID is nearest the target on the falling side."""
-    best = min(rows[5:], key=lambda r: abs(r["gm_id"] - gm_id))
-    return best
+    """Return the row nearest the target gm/ID above the peak in VGS, or None if the peak is lower.
+
+    Below the peak the curve rises again through the same values in deep subthreshold, where
+    junction leakage and DIBL shape it, so only the falling side is a usable bias point.
+    """
+    if not rows:
+        raise ValueError("gmid: empty table")
+    peak = max(range(len(rows)), key=lambda index: rows[index]["gm_id"])
+    if gm_id > rows[peak]["gm_id"]:
+        return None
+    return min(rows[peak:], key=lambda r: abs(r["gm_id"] - gm_id))
 
 
 def main():
@@ -132,8 +140,12 @@ def main():
                     writer.writerow([length, f"{r['vgs']:.4f}", f"{r['id_a']:.5e}", f"{r['gm_s']:.5e}",
                                      f"{r['gds_s']:.5e}", f"{r['gm_id']:.3f}", f"{r['id_w']:.5e}",
                                      f"{r['gain']:.2f}"])
+                peak = max(r["gm_id"] for r in rows)
                 for target in (25, 20, 15, 10):
                     r = lookup(rows, target)
+                    if r is None:
+                        print(f"  gm/ID {target:>2}: unreachable, peak {peak:.1f}", flush=True)
+                        continue
                     print(f"  gm/ID {target:>2}: ID/W {r['id_w']:.3e} A/m  VGS {r['vgs']:.3f} V"
                           f"  gm/gds {r['gain']:.0f}", flush=True)
         print(f"gmid: wrote {path}", flush=True)

@@ -47,3 +47,37 @@ def test_square_law_gm():
 def test_garbled_sweep_fails(vgs, current):
     with pytest.raises(ValueError):
         gmid.derive(vgs, current, current, 1e-6)
+
+
+def _peaked_rows():
+    # leakage floor below 0.2 V, weak inversion to the peak, square law above
+    vgs = np.linspace(0.0, 0.9, 181)
+    slope = 1.0 / (1.5 * 0.02585)
+    weak = 1e-12 * np.exp(slope * vgs)
+    strong = 2e-5 * np.clip(vgs - 0.35, 0, None) ** 2
+    current = 3e-13 + weak * 1e-3 + strong
+    return gmid.derive(vgs, current, current * 1.001, 1e-6)
+
+
+def test_lookup_falling_side():
+    rows = _peaked_rows()
+    peak = max(range(len(rows)), key=lambda k: rows[k]["gm_id"])
+    low = gmid.lookup(rows, 10)
+    assert low["vgs"] > rows[peak]["vgs"]
+    assert low["gm_id"] == pytest.approx(10, rel=0.05)
+    # a value that the rising side also crosses must come from above the peak
+    rising = next(r for r in rows[:peak] if r["gm_id"] > 5)
+    below_peak = gmid.lookup(rows, rising["gm_id"])
+    assert below_peak["vgs"] > rows[peak]["vgs"]
+
+
+def test_lookup_unreachable():
+    rows = _peaked_rows()
+    top = max(r["gm_id"] for r in rows)
+    assert gmid.lookup(rows, top * 1.01) is None
+    assert gmid.lookup(rows, top * 0.99) is not None
+
+
+def test_lookup_empty_fails():
+    with pytest.raises(ValueError):
+        gmid.lookup([], 20)
