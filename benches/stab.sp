@@ -26,7 +26,7 @@ RSIG src pad 50
 XSW in top x outp ser ser_b rst rst_b vdd 0 blank_sw
 XCAP top x outp cap_array
 XOTA ref x outa ibota vdd 0 ota
-XFB outp x x itail vdd 0 fb_gm
+XFB outp ref x itail vdd 0 fb_gm
 XDIV iunit 0 t1 0 t3 0 itail vdd 0 trim_div
 XWTOP top 0 cparasitic c=200f
 XWX x 0 cparasitic c=15f

@@ -4,7 +4,7 @@
 XSW IN TOP X OUTP SER SER_B RST RST_B VDD VSS blank_sw
 XCAP TOP X OUTP cap_array
 XOTA REF X OUTP IBOTA VDD VSS ota
-XFB OUTP X X ITAIL VDD VSS fb_gm
+XFB OUTP REF X ITAIL VDD VSS fb_gm
 XDIV IUNIT T0 T1 T2 T3 T4 ITAIL VDD VSS trim_div
 
 * estimated wire loads
