@@ -7,7 +7,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: all setup build gmid seq-cosim test tt signoff clean
+.PHONY: all setup build gmid nodeset seq-cosim test tt signoff clean
 
 all: build
 
@@ -19,10 +19,14 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: setup gmid seq seq-cosim
+build: setup gmid seq seq-cosim layout
 
 gmid: setup
 	$(PYTHON) scripts/gmid.py --corner tt --temp 27 --vds 0.4
+
+# operating-point hints, committed; rerun after a circuit change
+nodeset: setup
+	$(PYTHON) scripts/nodeset.py
 
 seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py
@@ -40,3 +44,4 @@ clean:
 	rm -rf build
 
 include mk/seq.mk
+include mk/layout.mk

@@ -1,0 +1,17 @@
+# Core layout: the GDS of each drawn block from layout/core.py, and its picture in doc/
+
+LAYOUT_BUILD := build/layout
+LAYOUT_BLOCKS := cap_array
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+
+$(LAYOUT_BUILD)/%.gds: layout/core.py | setup
+	$(PYTHON) layout/core.py $* --out $(LAYOUT_BUILD)
+
+# committed pictures; rerun after a layout change
+layout-png: $(LAYOUT_BLOCKS:%=doc/%.png)
+
+doc/%.png: $(LAYOUT_BUILD)/%.gds scripts/gds_png.py
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd cell=$* -rd png=$@ -r scripts/gds_png.py
