@@ -33,10 +33,8 @@ XWX x 0 cparasitic c=15f
 XWOUTP outp 0 cparasitic c=20f
 XWTAIL itail 0 cparasitic c=5f
 
-* operating-point hints, starting guesses only
-.nodeset v(ref)=0.35 v(x)=0.35 v(outp)=0.35 v(itail)=0.82 v(xfb.n1)=0.285 v(iunit)=0.7
-.nodeset v(xbias.nrr1)=0.262 v(xbias.nrr2)=0.175 v(xbias.nrr3)=0.087 v(in)=0.35 v(pad)=0.35 v(top)=0.35
-.nodeset v(xbias.nb)=0.18 v(xbias.nc2)=0.6 v(xbias.nch)=0.4 v(xbias.nca)=0.21 v(xbias.px)=0.87 v(xbias.pca)=0.87 v(xbias.pcas)=0.51 v(xbias.pd)=0.84 v(xbias.nr1)=0.46 v(ibias)=0.33
+* operating-point hints
+.include benches/stab_nodeset.inc
 
 * Tian probe
 VINJ outa outp DC 0 AC 0

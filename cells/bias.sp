@@ -22,9 +22,9 @@ XMX7 pcas pcas pca VDD sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28
 XMX8 pcas IBIAS nx8 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX9 nx8 nb VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* OTA reference, 12 units (0.24 uA)
-XMO0 no0 nb VSS VSS sg13_lv_nmos w=12u l=10u ng=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMO1 IBOTA IBIAS no0 VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* OTA reference, 50 units (1 uA)
+XMO0 no0 nb VSS VSS sg13_lv_nmos w=50u l=10u ng=50 as=17p ad=17p ps=100.68u pd=100.68u
+XMO1 IBOTA IBIAS no0 VSS sg13_lv_nmos w=50u l=1u ng=1 as=17p ad=17p ps=100.68u pd=100.68u
 
 * buffer reference, 5 units (0.1 uA)
 XMF0 nf0 nb VSS VSS sg13_lv_nmos w=5u l=10u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -61,7 +61,7 @@ XMR2 pd nc2 nr1 VSS sg13_lv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50
 XMP0 np0 pd VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMP1 pd pcas np0 VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP2 np2 pd VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMP3 REF pcas np2 VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP3 refgen pcas np2 VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * gate decoupling
 * Both gates are tied to VDD so that they follow supply ripple, because the drain
@@ -73,10 +73,32 @@ XCPX px VDD cap_cmim w=18u l=18u
 * second cascode gate filter
 XCN2 nc2 VSS cap_cmim w=18u l=18u
 
-* REF load, 0.5 uA into 0.69 MOhm with 3.75 pF across it
-XR0 REF nrr1 VSS rppd w=0.5u l=339u
+* reference voltage, 0.5 uA into 0.69 MOhm
+XR0 refgen nrr1 VSS rppd w=0.5u l=339u
 XR1 nrr1 nrr2 VSS rppd w=0.5u l=339u
 XR2 nrr2 nrr3 VSS rppd w=0.5u l=339u
 XR3 nrr3 VSS VSS rppd w=0.5u l=339u
+XCG refgen VSS cap_cmim w=18u l=18u
+
+* reference filter
+* The mirror's and the sink's noise at refgen would reach the input through the electrode
+* divider. Two antiparallel subthreshold PMOS make 1.5 GOhm (ff_hot) to 3 TOhm (ss_cold), so
+* with 20 pF the pole stays below 6 Hz. Narrower devices stalled Newton's method at ss_cold.
+XRF1 refgen refgen reff refgen sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRF2 reff reff refgen refgen sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCF reff VSS cap_cmim w=115u l=115u
+
+* filter bypass while FAST is high, which includes reset
+XRFS refgen FAST reff VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* REF buffer, unity gain, 0.5 uA
+* Thick-oxide pair, so that no gate current loads reff. The pair runs near gm/ID 18 with
+* 400 um2 each, and the NMOS load at L = 20u runs near gm/ID 10, so the buffer adds about
+* 60 nV/rtHz at REF. XCR sets the output pole well below the mirror's.
+XBT nbt pd VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XBP1 nb1 reff nbt nbt sg13_hv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XBP2 REF REF nbt nbt sg13_hv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XBN1 nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBN2 REF nb1 VSS VSS sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCR REF VSS cap_cmim w=50u l=50u
 .ends bias
