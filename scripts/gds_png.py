@@ -8,7 +8,8 @@ import os
 import pya
 
 WIDTH = 900
-SHOWN = {(36, 0), (50, 0), (67, 0), (126, 0), (134, 0), (125, 0), (133, 0), (66, 0)}  # MIM, metals 4 to TM2, their vias
+SHOWN = {(36, 0), (50, 0), (67, 0), (126, 0), (134, 0), (125, 0), (133, 0), (66, 0),  # MIM, metals 4 to TM2, their vias
+         (31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (19, 0), (29, 0)}  # n-well, diffusion, poly, metals 1 to 3, their vias
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
