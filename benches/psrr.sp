@@ -21,6 +21,9 @@ alter vsup acmag=1
 ac dec 20 100 200k
 let gsup = mag(v(xdut.outp))
 
+* REF's own ripple, relative to the supply's
+meas ac ref_ripple_5k_db find vdb(ref) at=5k
+
 * input-referred rejection
 let psrr_db = 20*log10({$sigplot}.gsig/gsup)
 meas ac psrr_min_db min psrr_db from=100 to=5k

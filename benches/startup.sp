@@ -14,7 +14,7 @@ RSTIM stim_drv stim 100
 
 .control
 save @n.xdut.xafe.xpre.xfb.xm1a.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1c.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1d.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1e.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1f.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1g.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1h.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm2.nsg13_hv_pmos[ids]
-save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast)
+save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff)
 tran 2u 12m 0 5u
 
 * final level and last excursion beyond 10 mV
@@ -31,6 +31,16 @@ echo "settle_ms = $&settle_ms"
 let rst_mid = v(xdut.rst) - 0.5 * v(vdd)
 meas tran init_end_s when rst_mid=0 fall=1 from=100u
 meas tran ref_v find v(ref) at=1m
+
+* step of the filtered reference when FAST falls
+let fast_mid = v(xdut.fast) - 0.5 * v(vdd)
+meas tran fast_fall_s when fast_mid=0 fall=1 from=30u
+let t_before = fast_fall_s - 2u
+let t_after = fast_fall_s + 50u
+meas tran reff_before find v(xdut.xafe.xbias.reff) at=$&t_before
+meas tran reff_after find v(xdut.xafe.xbias.reff) at=$&t_after
+let fast_step_mv = abs(reff_after - reff_before) * 1e3
+echo "fast_step_mv = $&fast_step_mv"
 
 * transconductor tail at the end of INIT against its final value
 let tail = abs(@n.xdut.xafe.xpre.xfb.xm1a.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1c.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1d.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1e.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1f.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1g.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1h.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm2.nsg13_hv_pmos[ids])

@@ -44,6 +44,31 @@ def electrode_share(devices):
     return math.sqrt(sum(value * value for value in parts))
 
 
+# groups of the channel, first match wins
+GROUPS = [
+    ("electrode", ".xel."),
+    ("OTA input pair", ".xota.xm1.", ".xota.xm2."),
+    ("OTA NMOS mirrors", ".xota.xm3", ".xota.xm4", ".xota.xm5", ".xota.xm6"),
+    ("OTA PMOS mirror", ".xota.xm7", ".xota.xm8"),
+    ("OTA tail and its reference", ".xota.xmb0.", ".xota.xmt.", ".xbias.xmo", ".xbias.xmn"),
+    ("OTA cascodes and their bias", ".xota."),
+    ("transconductor", ".xfb."),
+    ("trim divider", ".xdiv."),
+    ("REF buffer and filter", ".xbias.xb", ".xbias.xrf", ".xbias.xcf"),
+    ("REF generator", ".xbias.xmp", ".xbias.xmr", ".xbias.xr"),
+    ("switches and pad protection", ".xsw.", ".xesd."),
+]
+
+
+def grouped(devices):
+    """Root sum of squares by group, largest first, with unmatched devices under 'rest'."""
+    sums = {}
+    for name, value in devices.items():
+        group = next((label for label, *patterns in GROUPS if any(p in name for p in patterns)), "rest")
+        sums[group] = sums.get(group, 0.0) + value * value
+    return sorted(((label, math.sqrt(total)) for label, total in sums.items()), key=lambda item: -item[1])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / (sys.argv[1] if len(sys.argv) > 1 else "noise_devices.txt")
@@ -52,6 +77,9 @@ def main():
     electrode = electrode_share(devices)
     print(f"electrode_uv = {electrode * 1e6:.4g}")
     print(f"circuit_uv = {math.sqrt(max(total ** 2 - electrode ** 2, 0.0)) * 1e6:.4g}")
+    print("noise_table: input-referred contributions by group (uVrms)")
+    for label, value in grouped(devices):
+        print(f"  {value * 1e6:8.3f}  {label}")
     print("noise_table: largest input-referred contributions (uVrms)")
     for name, value in sorted(devices.items(), key=lambda item: -item[1])[:12]:
         print(f"  {value * 1e6:8.3f}  {name}")

@@ -159,8 +159,10 @@ def test_startup_known_answer(first, second, tmp_path):
     # tail_error_pct must fail here and nothing else. test_startup_tail_current covers it.
     refuses(run, "tail_error_pct")
     run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
-    figures = clean(run, "settle_ms", "init_end_s", "ref_v")
+    figures = clean(run, "settle_ms", "init_end_s", "ref_v", "fast_step_mv")
     assert figures["settle_ms"] == pytest.approx(settle_expected(first, second), abs=0.006)
+    # the 0.4 mV step and 0.05 mV of ramp in the 50 us after it
+    assert figures["fast_step_mv"] == pytest.approx(0.45, abs=0.002)
     assert figures["init_end_s"] == pytest.approx(1.55e-3, abs=1e-6)
     assert figures["ref_v"] == pytest.approx(0.6, abs=1e-9)
 
@@ -192,6 +194,19 @@ def test_startup_missing_tail_device_fails(tail_probe, tmp_path):
     circuit = edited(tail_circuit(), "XM1C ctl1 stub_fet scale=-3u", "")
     run = simulate("startup", circuit, tmp_path, osdi=tail_probe)
     refuses(run, "tail_error_pct")
+
+
+@pytest.mark.parametrize("fstep, expected", [("-0.9m", 0.85), ("2m", 2.05)])
+def test_startup_fast_step_sign(fstep, expected, tmp_path):
+    run = simulate("startup", stub("startup", fstep=fstep), tmp_path)
+    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
+    assert clean(run, "fast_step_mv")["fast_step_mv"] == pytest.approx(expected, abs=0.002)
+
+
+def test_startup_missing_fast_edge_fails(tmp_path):
+    circuit = edited(stub("startup"), "VFAST fast 0 PWL(0 0 20u 1.2 0.35m 1.2 0.3501m 0)", "VFAST fast 0 DC 0")
+    run = simulate("startup", circuit, tmp_path)
+    refuses(run, "fast_step_mv")
 
 
 def test_startup_missing_outp_fails(tmp_path):
@@ -234,7 +249,8 @@ def psrr_expected(freq):
 
 def test_psrr_minimum_in_band(tmp_path):
     run = simulate("psrr", stub("psrr"), tmp_path)
-    figures = clean(run, "psrr_min_db", "psrr_1k_db", "psrr_100k_db")
+    figures = clean(run, "psrr_min_db", "psrr_1k_db", "psrr_100k_db", "ref_ripple_5k_db")
+    assert figures["ref_ripple_5k_db"] == pytest.approx(-60.0, abs=0.01)
 
     # evaluate the stub on the bench's own sweep points
     grid = 100 * 10 ** (np.arange(67) / 20)

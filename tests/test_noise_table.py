@@ -49,3 +49,26 @@ def test_garbled_summary_fails(text):
 def test_missing_electrode_fails():
     with pytest.raises(ValueError):
         noise_table.electrode_share({"n.xdut.xm1": 1e-6})
+
+
+def test_groups_add_in_quadrature():
+    devices = {
+        "n.xdut.xpre.xota.xm1.nsg13_hv_pmos": 3e-6,
+        "n.xdut.xpre.xota.xm2.nsg13_hv_pmos": 4e-6,
+        "n.xdut.xpre.xfb.xm4.nsg13_hv_nmos": 2e-6,
+        "n.xdut.xmux.xmp.nsg13_lv_pmos": 1e-6,
+    }
+    groups = dict(noise_table.grouped(devices))
+    assert groups["OTA input pair"] == pytest.approx(5e-6)
+    assert groups["transconductor"] == pytest.approx(2e-6)
+    assert groups["rest"] == pytest.approx(1e-6)
+    assert [label for label, _ in noise_table.grouped(devices)][0] == "OTA input pair"
+
+
+def test_first_matching_group_wins():
+    # the pair is listed ahead of the catch-all OTA group, in either order of the devices
+    for order in (1, -1):
+        devices = dict(list({"n.xdut.xpre.xota.xmc5.nsg13_hv_nmos": 2e-6,
+                             "n.xdut.xpre.xota.xm1.nsg13_hv_pmos": 1e-6}.items())[::order])
+        groups = dict(noise_table.grouped(devices))
+        assert groups == {"OTA cascodes and their bias": pytest.approx(2e-6), "OTA input pair": pytest.approx(1e-6)}

@@ -3,7 +3,9 @@
 * OUTP through a flat path plus two gm-C band-passes (peak gain q at f0), at 1 kHz
 * inside the band and at 20 kHz outside it.
 .param fsig=20k flat=10m k1=20m k2=50m two_pi=6.283185307179586
-VREF ref 0 DC 0.6
+* REF carries a thousandth of the supply's ripple
+VREFDC refdc 0 DC 0.6
+EREF ref refdc vsup 0 1m
 VSIG src ref DC 0 AC 0
 RSIG src pad 50
 VSUP vsup 0 DC 1.2 AC 0
