@@ -45,3 +45,4 @@ clean:
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/crossings.mk

@@ -2,7 +2,7 @@
 .subckt fb_gm INP INM OUT ITAIL VDD VSS
 
 * input pair, 8:1
-* Weak inversion throughout (gm/ID about 24.7), so gm_f = I(M2) / (n UT) and 10 pA in M2 gives
+* Weak inversion throughout (gm/ID about 26), so gm_f = I(M2) / (n UT) and 10 pA in M2 gives
 * 250 pS. The INP side takes 8/9 of the tail, which speeds the mirror gate and leaves it only
 * 1/9 of the signal. Bodies stay on VDD to keep the n-well off ITAIL.
 * 120 um2 per unit holds the pair's share of the offset to 0.44 mV at one sigma.

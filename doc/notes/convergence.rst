@@ -32,10 +32,26 @@ and 1e15. The AC benches and the trim search start Newton's method from
 ``.nodeset`` values of the loop, bias and resistor-chain nodes, taken from a
 converged operating point at tt.
 
+Second round
+------------
+
+Moving the transconductor onto REF, the reference filter and the new bias
+paths made the partial hints fail again, and differently for each corner:
+the same deck converged or fell back to a transient operating point as gmin,
+pivtol, rshunt or the hints changed. Newton's method started from zero runs
+the first iteration into NaN, and it recovered only from a close start.
+
+Complete hints now stand in benches/afe_nodeset.inc and
+benches/stab_nodeset.inc, one set for each corner, chosen by the supply with
+.if in the include. ``make nodeset`` (scripts/nodeset.py) solves the noise
+bench's circuit at each corner, starting from the committed hints, then from
+tt's, and where both fail from the end of a 15 ms power-up transient with
+FAST high for 320 us and S_rst closed for 5 ms. It writes every node of the
+afe and, renamed, every node of the stab bench, whose pad sits at REF. A
+circuit change that moves a node needs ``make nodeset`` again.
+
 Status
 ------
 
-Open in part. The ``ac``, ``noise``, ``psrr`` (with its ten samples),
-``stab`` and ``leak`` benches converge at every corner. The trim search
-still finds no operating point on the ss process at 27 C and in 8 of 20
-mismatch samples at tt, so those rows stand in the pending list.
+The ``ac``, ``noise``, ``psrr`` (with its ten samples), ``stab`` and ``leak``
+benches converge at every corner without a transient operating point.

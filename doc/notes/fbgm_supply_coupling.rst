@@ -29,8 +29,18 @@ had no DC operating point at tt, and 0.15 pA flowed into X at ff_hot. Wells on
 the tail node would put about 0.18 pF across CF and cost about 3 dB of gain
 by hand estimate, and were not simulated.
 
+Fix
+---
+
+The transconductor now senses OUTP against REF and drives X, so no gate sits
+on X and none of its n-wells faces X. The DC loop sign, the unity transfer
+from REF to OUTP in band and the reset-mode loop are unchanged. With only
+this connection changed the ``psrr`` bench read 58.4 dB at tt, and the gain
+stayed at 34.05 dB.
+
 Status
 ------
 
-Open. The row is met, and the follower scheme with a bias that does not
-depend on the mirror node is the next step.
+Closed for the transconductor. The S_rst dummy on X, whose gate is RST_B, now
+couples the supply into X in the same way (see the note on the switch
+coupling).

@@ -29,3 +29,30 @@ bias share is thermal noise of three mirror stages against the resistor's own,
 and the next largest term (2.2 uVrms) is the OTA tail current, which moves the
 tail node and couples into X through the input pair's 2.4 pF of gate-source
 capacitance. The ``noise`` row stays open at ff_hot.
+
+Second round
+------------
+
+The first channel's grouped table put the REF path at 3.06 uV at tt: the two
+mirror devices 1.58 uV each, the sink 1.29 uV and the resistor chain 0.4 uV.
+Every weak-inversion source in that chain carries 2qI, which into the 0.69
+MOhm load is about seven times the resistor's own 4kT/R.
+
+Degenerating the mirror by 0.17 V (345 kOhm) cut its own noise but left the
+sink's, and at ff_hot its cascode bias left the output device in triode, so
+the cascodes' noise appeared instead. A gate filter on the mirror was not
+possible, because its thin-oxide gates draw picoamps that a large resistor
+would turn into volts.
+
+The reference is now filtered after it is made and buffered: refgen, the old
+REF node, feeds a pair of antiparallel subthreshold PMOS into 20 pF (a pole of
+0.1 Hz at tt and below 6 Hz at ff_hot), and a unity-gain buffer of 0.5 uA with
+a thick-oxide pair drives REF. The filter's own kT/C noise lies almost all
+below the band. FAST closes a thick-oxide switch across the filter during
+INIT, and the ``startup`` bench reads the step on the filtered node when FAST
+falls (row fast_step, at most 1 mV). The REF group now reads 0.03 uV and the
+buffer and filter 0.4 uV at tt.
+
+The first filter of 0.15/10 um devices (9 TOhm at ss_cold) stalled Newton's
+method at ss_cold, where a linear resistor of 10 TOhm did not. The devices are
+0.5/10 um (about 3 TOhm at ss_cold).
