@@ -1,7 +1,7 @@
 # Core layout: the GDS of each drawn block from layout/core.py, and its picture in doc/
 
 LAYOUT_BUILD := build/layout
-LAYOUT_BLOCKS := cap_array fb_gm
+LAYOUT_BLOCKS := cap_array fb_gm ota
 
 .PHONY: layout layout-png
 

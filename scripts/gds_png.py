@@ -25,6 +25,8 @@ for node in view.each_layer():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN or node.source_datatype == 25
 box = view.active_cellview().cell.dbbox().enlarged(4, 4)
 view.zoom_box(box)
-height = int(WIDTH * box.height() / box.width())
-view.save_image(png, WIDTH, height)  # noqa: F821
-print(f"gds_png: wrote {png} ({WIDTH} x {height})")  # noqa: F821
+# the longer side gets WIDTH pixels, so that a tall block stays small
+scale = WIDTH / max(box.width(), box.height())
+width, height = int(scale * box.width()), int(scale * box.height())
+view.save_image(png, width, height)  # noqa: F821
+print(f"gds_png: wrote {png} ({width} x {height})")  # noqa: F821
