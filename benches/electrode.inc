@@ -15,5 +15,7 @@ RNOISE NN 0 32.3meg
 VSENSE NN 0 DC 0
 FNOISE E1 E2 VSENSE {diode_noise}
 
-.model dpt D(IS=400p N=1)
+* XTI and EG are zero so that IS stays at 400 pA at every corner, because the electrode
+* sits in tissue and does not follow the die's temperature.
+.model dpt D(IS=400p N=1 XTI=0 EG=0)
 .ends electrode

@@ -1,37 +1,91 @@
-Recovery after a stimulation pulse
+Recovery after a stimulation pulse at the trimmed code
+* scripts/recovery.py loads this circuit with trimming=1, finds the trim code, sets
+* trimming=0 and runs the control block below in the same ngspice run.
 .include cells/preamp.sp
 .include cells/afe.sp
 .include benches/cosim/blank_seq_gl.inc
-.include benches/cosim/shoal_front_gl.sp
 .include benches/electrode.inc
-.include benches/channel_fixture.inc
+
+.param trimming=1 reset_level=0 pad_offset=0 electrode_level=0.35 top_level=0.3
+IBIAS 0 ibias DC 1u
+
+* analog instances outside .if and ahead of it
+* ngspice draws the mismatch of both branches of an .if in the order of the text, so an
+* instance inside a branch gets other draws in each setting.
+XBUS out 0 cap_cmim w=44.7u l=44.7u
+XAFE pad out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 afe
+
+.if (trimming == 1)
+
+* trim search: recording, pad source returned to REF
+* With reset_level=1, FAST high and the pad 50 mV below REF as the electrode holds it, the
+* same setting gives the operating point of the channel in INIT, the start of the transient.
+VSIG src ref DC {pad_offset} AC 1
+RSIG src pad 50
+ESER ser 0 vdd 0 1
+ESERB ser_b 0 vdd 0 0
+ERST rst 0 vdd 0 {reset_level}
+ERSTB rst_b 0 vdd 0 {1-reset_level}
+EFAST fast 0 vol='({fast_from}+({fast_to}-{fast_from})*v(move))*v(vdd)'
+ESEL sel 0 vdd 0 1
+
+.else
+
+* whole channel, the sequencer after the analog blocks
+XSEQ clk stim rst_n ser ser_b rst rst_b fast vdd 0 blank_seq_gl
+XWSER ser 0 cparasitic c=10f
+XWSERB ser_b 0 cparasitic c=10f
+XWRST rst 0 cparasitic c=10f
+XWRSTB rst_b 0 cparasitic c=10f
+XWFAST fast 0 cparasitic c=10f
+
+* clock, reset and select
+* RST_N is low at the operating point, so the run starts from the channel's DC solution in reset.
+VCLK clk_drv 0 PULSE(0 {vdd} 25u 5n 5n 4.995u 10u)
+RCLK clk_drv clk 100
+VRSTN rstn_drv 0 PWL(0 0 50u 0 50.01u {vdd})
+RRSTN rstn_drv rst_n 100
+ESEL sel 0 vdd 0 1
 
 * biphasic pulse on the tissue side after 10 ms of RECORD
 * 100 mV for 240 us each phase with 1 us edges, STIM 10 us ahead of it and 10 us behind.
+XEL tis pad electrode
 VTIS tis ref PWL(0 0 15.5m 0 15.501m 0.1 15.74m 0.1 15.741m -0.1 15.98m -0.1 15.981m 0)
 VSTIM stim_drv 0 PWL(0 0 15.49m 0 15.49001m {vdd} 15.99m {vdd} 15.99001m 0)
 RSTIM stim_drv stim 100
 
+* hints for the nodes that the trim setting lacks, in INIT
+.nodeset v(ser)={vsup_from} v(ser_b)=0 v(rst)={vsup_from} v(rst_b)=0 v(fast)={vsup_from}
+.nodeset v(xel.e1)={electrode_level} v(xel.e2)={electrode_level}
+
+* TOP held at the pad's level during the operating point
+* Icarus gives the sequencer's outputs only once the transient runs, so at the operating point
+* S_ser is open and TOP floats near 0.12 V. Closed at the first step, it kicked the pad by
+* 10 mV, which took the electrode tens of milliseconds to recover.
+.ic v(xafe.xpre.top)={top_level}
+
+.endif
+
 .control
-save v(vdd) v(xdut.xafe.outp) v(xdut.rst) v(xdut.ser) v(tis)
-tran 2u 17.5m 0 5u
+save v(vdd) v(xafe.outp) v(rst) v(ser) v(tis) v(pad) v(ref) v(xafe.xpre.top) v(xafe.xpre.x)
+tran 2u 17.2m 0 5u
 
 * pre-pulse level and its flatness
-meas tran pre_early avg v(xdut.xafe.outp) from=14.5m to=15.0m
-meas tran pre_late avg v(xdut.xafe.outp) from=15.0m to=15.49m
+meas tran pre_early avg v(xafe.outp) from=14.5m to=15.0m
+meas tran pre_late avg v(xafe.outp) from=15.0m to=15.49m
 let pre = pre_late
 let drift_uv = abs(pre_late - pre_early) / 42.17 * 1e6
 
 * end of blanking, when S_rst opens after RECONNECT
-let rst_mid = v(xdut.rst) - 0.5 * v(vdd)
+let rst_mid = v(rst) - 0.5 * v(vdd)
 meas tran blank_end_s when rst_mid=0 fall=last from=15.49m
 let t_check = blank_end_s + 1m
-meas tran outp_check find v(xdut.xafe.outp) at=$&t_check
+meas tran outp_check find v(xafe.outp) at=$&t_check
 
 * input-referred at the lowest allowed gain, 32.5 dB
 let residual_uv = abs(outp_check - $&pre) / 42.17 * 1e6
 let after_pulse = time gt 15.49m
-let excursion_mv = vecmax(abs(v(xdut.xafe.outp) - $&pre) * after_pulse) * 1e3
+let excursion_mv = vecmax(abs(v(xafe.outp) - $&pre) * after_pulse) * 1e3
 echo "residual_uv = $&residual_uv"
 echo "excursion_mv = $&excursion_mv"
 echo "prepulse_drift_uv = $&drift_uv"

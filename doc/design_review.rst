@@ -33,17 +33,17 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
      - High
      - Offset sigma 0.86 mV at code 10 (30 samples), and every gate on X is
        thick oxide, so the current into X is below 0.1 pA (S-1).
-     - ``recovery`` bench at ff_hot (70 C): residual 90.3 uV against 100 uV,
-       met with little margin. ``leak`` bench: OUTP minus X is 0.25 mV at
-       ff_hot and 70 C. The 70 C mismatch run outside CI is not made yet.
+     - ``recovery`` bench at the trimmed code, ten samples at ff_hot (70 C):
+       0.1 to 59.5 uV (doc/notes/recovery_step.rst). ``leak`` bench: OUTP
+       minus X is 0.61 mV at ff_hot and 70 C.
    * - DR-3
      - The trim range missed a part 36 % slow.
      - High
      - The divider gives (0.71 + 0.0285 code) times nominal with a fixed part
        of 25 units, and the transconductor is centred on code 10 (R2-3).
-     - ``trim`` bench: 66.6, 109.6 and 151.3 Hz at codes 0, 16 and 31 at tt
-       (76.8, 125.7 and 173.2 Hz on ff), code 12 found at tt and code 7 on
-       ff. Open on ss, where the search finds no operating point (S-5).
+     - ``trim`` bench: 67.0, 110.1 and 151.9 Hz at codes 0, 16 and 31 at tt
+       (76.8, 126.0 and 173.5 Hz at ff_hot). Codes 11, 17 and 7 at tt,
+       ss_cold and ff_hot, and 11 to 13 in 20 samples at tt. Closed.
    * - DR-4
      - A 7 Hz REF filter cannot be built, and without it supply rejection
        failed at 38.9 dB.
@@ -93,8 +93,11 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
    * - R2-4
      - The recovery benches did not use the trimmed code.
      - Medium
-     - None yet. The recovery benches run at code 10.
-     - Open, listed in the pending list.
+     - The recovery bench runs the trim search of its own corner or sample
+       at 27 C and 1.2 V in the same ngspice run, then the transient at that
+       code from the channel's DC solution (doc/notes/recovery_start.rst).
+     - ``recovery`` bench: 12.2 to 20.2 uV over the corners, pre-pulse drift
+       at most 2.6 uV. Closed.
    * - R2-5
      - The leak bench left out the pad cell that the budget counts.
      - Medium
@@ -129,5 +132,7 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
    * - S-5
      - ngspice finds no DC operating point in some AC runs.
      - Medium
-     - rshunt of 1 POhm and operating-point hints on the loop nodes.
-     - Open for the runs that still fail, in the pending list.
+     - rshunt of 1 POhm, complete hints per corner, and in the trim search
+       a continuation through the FAST boost (doc/notes/convergence.rst).
+     - ``trim`` and ``recovery`` benches converge at every corner and in
+       every sample. Closed.

@@ -140,6 +140,96 @@ class Ngspice:
         self.transcript.close()
 
 
+ROOT = Path(__file__).resolve().parents[1]
+HINTS = ROOT / "benches" / "afe_nodeset.inc"
+HINT = re.compile(r"(v\([^)\s]+\))=(\S+)")
+CONDITION = re.compile(r"\(\s*vdd\s*([<>])\s*([-+0-9.eE]+)\s*\)")
+
+# FAST boost swept off in this many steps
+BOOST_STEPS = 20
+
+# The boost and its sweep run with 1 TOhm from every node to ground, because at ss_cold the
+# reference filter's node of some TOhm leaves Newton's method too ill-conditioned to follow the
+# sweep. Their last point is only a start, and the operating point is found again as the shunt
+# is stepped back up to the deck's own.
+CONTINUATION_SHUNT = 1e12
+RELEASE_SHUNTS = (1e13, 1e14, 3e14)
+RELEASE_ITERATIONS = 1000
+
+
+def read_hints(path=HINTS, vdd=TRIM_VDD):
+    """The .nodeset values of a hint file, by node, from the block whose supply condition holds.
+
+    The file may hold one block per corner under .if, .elseif and .else with conditions of the
+    form (vdd < 1.14) or (vdd > 1.26), as 'make nodeset' writes them.
+    """
+    hints, stack = {}, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        keyword = words[0].lower() if words else ""
+        if keyword in (".if", ".elseif"):
+            match = CONDITION.fullmatch(words[1].strip() if len(words) > 1 else "")
+            if not match:
+                raise ValueError(f"{path}:{number}: cannot read the condition of {line.strip()!r}")
+            holds = vdd < float(match[2]) if match[1] == "<" else vdd > float(match[2])
+            if keyword == ".if":
+                stack.append([holds, holds])
+            elif not stack:
+                raise ValueError(f"{path}:{number}: .elseif without .if")
+            else:
+                stack[-1] = [holds and not stack[-1][1], stack[-1][1] or holds]
+        elif keyword == ".else":
+            if not stack:
+                raise ValueError(f"{path}:{number}: .else without .if")
+            stack[-1] = [not stack[-1][1], True]
+        elif keyword == ".endif":
+            if not stack:
+                raise ValueError(f"{path}:{number}: .endif without .if")
+            stack.pop()
+        elif keyword == ".nodeset" and all(active for active, _ in stack):
+            for name, value in HINT.findall(line):
+                hints[name] = float(value)
+    if stack:
+        raise ValueError(f"{path}: .if without .endif")
+    if not hints:
+        raise ValueError(f"{path}: no .nodeset values")
+    return hints
+
+
+def bits(code):
+    if not 0 <= code < 1 << BITS:
+        raise ValueError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+FAST_SOURCE = "EFAST fast 0 vol='({fast_from}+({fast_to}-{fast_from})*v(move))*v(vdd)'"
+
+
+def state_lines(code, vsup, boost=True):
+    """Supply, trim bits and FAST of the bench, each moved from its _from to its _to value by VMOVE.
+
+    The bits and FAST are logic levels that follow the supply, as the fixtures give them. Without
+    boost the deck drives FAST itself, and only its parameters are given.
+    """
+    lines = [f".param vsup_from={vsup:g} vsup_to={vsup:g} fast_from=0 fast_to=0"]
+    lines += [f".param bit{bit}_from={level} bit{bit}_to={level}" for bit, level in enumerate(bits(code))]
+    lines += ["VMOVE move 0 DC 0",
+              "ESUP vsup 0 vol='{vsup_from}+({vsup_to}-{vsup_from})*v(move)'",
+              "RSUP vsup vdd 1"]
+    lines += [f"ET{bit} t{bit} 0 vol='({{bit{bit}_from}}+({{bit{bit}_to}}-{{bit{bit}_from}})*v(move))*v(vdd)'"
+              for bit in range(BITS)]
+    if boost:
+        lines += [FAST_SOURCE]
+    return lines
+
+
+def hint_lines(names, hints):
+    """.nodeset lines whose values are parameters, so that alterparam and reset can move them."""
+    lines = [f".param hint{index}={hints[name]:.9g}" for index, name in enumerate(names)]
+    lines += [f".nodeset {name}={{hint{index}}}" for index, name in enumerate(names)]
+    return lines
+
+
 DECK = """\
 High-pass trim bench
 .include {header}
@@ -147,71 +237,167 @@ High-pass trim bench
 .include {root}/cells/preamp.sp
 .include {root}/cells/afe.sp
 
-.param vsup={vsup} code={code}
-.param b0={{floor(code/1)-2*floor(code/2)}}
-.param b1={{floor(code/2)-2*floor(code/4)}}
-.param b2={{floor(code/4)-2*floor(code/8)}}
-.param b3={{floor(code/8)-2*floor(code/16)}}
-.param b4={{floor(code/16)-2*floor(code/32)}}
-
-* supply, bias and trim bits
-VSUP vsup 0 DC {{vsup}}
-RSUP vsup vdd 1
+{state}
 IBIAS 0 ibias DC 1u
-ET0 t0 0 vdd 0 {{b0}}
-ET1 t1 0 vdd 0 {{b1}}
-ET2 t2 0 vdd 0 {{b2}}
-ET3 t3 0 vdd 0 {{b3}}
-ET4 t4 0 vdd 0 {{b4}}
 
 * pad source returned to REF
 VSIG src ref DC 0 AC 1
 RSIG src pad 50
 
-* recording: SER and RST_B at VDD, RST, SER_B and FAST at VSS, SEL at VDD
-XDUT pad out ref ibias vdd 0 0 vdd 0 vdd t0 t1 t2 t3 t4 vdd 0 afe
+* recording: SER and RST_B at VDD, RST and SER_B at VSS, SEL at VDD
+XDUT pad out ref ibias vdd 0 0 vdd fast vdd t0 t1 t2 t3 t4 vdd 0 afe
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 
-.include {root}/benches/afe_nodeset.inc
+{hints}
 .end
 """
 
 
+def trim_deck(header, netlist, names, hints):
+    return DECK.format(header=header, netlist=netlist, root=ROOT, state="\n".join(state_lines(NOMINAL_CODE, TRIM_VDD)),
+                       hints="\n".join(hint_lines(names, hints)))
+
+
 class Bench:
-    """The afe on transistors, driven through one ngspice run."""
+    """A circuit in one ngspice run, whose operating point follows the trim code, supply and temperature.
 
-    def __init__(self, workdir, header, netlist, root, log):
-        self.workdir = Path(workdir)
+    Newton's method finds the picoamp nodes only from a close start, and the .nodeset values are
+    parameters for that reason. Each operating point is first found with the FAST boost on, where
+    the trim divider runs a hundred times faster, and the boost is then swept off by a DC sweep of
+    VMOVE, whose last point is the start for the operating point without it. Everything stays in
+    one run, so a mismatch sample is kept.
+    """
+
+    def __init__(self, spice, hints, log, output="xdut.outp"):
+        self.spice = spice
         self.log = log
-        deck = self.workdir / "trim.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=root, vsup=TRIM_VDD, code=NOMINAL_CODE))
-        self.spice = Ngspice(deck, self.workdir)
+        self.output = output
+        self.names = sorted(hints)
+        self.start = dict(hints)
+        self.solution = None
         self.state = None
+        self.preferred = None
 
-    def set(self, code, vsup, temp):
+    def state_commands(self, code, vsup, fast, side):
+        commands = [f"alterparam bit{bit}_{side}={level}" for bit, level in enumerate(bits(code))]
+        return commands + [f"alterparam vsup_{side}={vsup:g}", f"alterparam fast_{side}={fast:g}"]
+
+    def hint_commands(self, values):
+        missing = [name for name in self.names if name not in values]
+        if missing:
+            raise SimulationError(f"no value for {len(missing)} hinted nodes, {missing[0]} first")
+        return [f"alterparam hint{index}={values[name]:.9g}" for index, name in enumerate(self.names)]
+
+    def reset_commands(self, temp):
+        # reset restores the deck's own options, the configured shunt among them
+        return ["reset", f"option temp={temp:g}"]
+
+    def _voltages(self, lines):
+        values = {}
+        for line in lines:
+            match = re.match(r"^(v\(\S+\)) = (\S+)$", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        return values
+
+    def operating_point(self):
+        """Node voltages of a converged operating point, or None."""
+        try:
+            lines = self.spice.run(["op"])
+        except SimulationError:
+            return None
+        if any("Transient op" in line for line in lines):
+            return None
+        values = self._voltages(self.spice.run(["print " + " ".join(self.names)]))
+        if len(values) != len(self.names) or not all(map(math.isfinite, values.values())):
+            return None
+        return values
+
+    def _last_point(self):
+        commands = ["let last = length(v(move)) - 1"]
+        for index, name in enumerate(self.names):
+            commands += [f"let hint_value = {name}[last]", f'echo "{name} = $&hint_value"']
+        return self._voltages(self.spice.run(commands))
+
+    def _shunted(self, code, vsup, temp, start):
+        return self._boosted(code, vsup, temp, start, CONTINUATION_SHUNT)
+
+    def _direct(self, code, vsup, temp, start, options=()):
+        self.spice.run(self.state_commands(code, vsup, 0, "from") + self.state_commands(code, vsup, 0, "to")
+                       + self.hint_commands(start) + self.reset_commands(temp) + list(options))
+        return self.operating_point()
+
+    def _boosted(self, code, vsup, temp, start, shunt=None):
+        # operating point with the boost on
+        shunted = [f"option rshunt={shunt:g}"] if shunt else []
+        self.spice.run(self.state_commands(code, vsup, 1, "from") + self.state_commands(code, vsup, 1, "to")
+                       + self.hint_commands(start) + self.reset_commands(temp) + shunted)
+        boosted = self.operating_point()
+        if boosted is None:
+            return None
+
+        # sweep the boost off from there
+        self.spice.run(self.state_commands(code, vsup, 0, "to") + self.hint_commands(boosted)
+                       + self.reset_commands(temp) + shunted)
+        try:
+            lines = self.spice.run([f"dc vmove 0 1 {1 / BOOST_STEPS:g}"])
+        except SimulationError:
+            return None
+        if any("Transient op" in line for line in lines):
+            return None
+        solution = self._last_point()
+        if not shunt:
+            return self._direct(code, vsup, temp, solution)
+
+        # step the shunt back up to the deck's own
+        # Each step needs more than ngspice's 100 Newton iterations, although it starts close,
+        # and the limit changes no converged result.
+        longer = [f"option itl1={RELEASE_ITERATIONS}"]
+        for release in RELEASE_SHUNTS:
+            solution = self._direct(code, vsup, temp, solution, [f"option rshunt={release:g}"] + longer)
+            if solution is None:
+                return None
+        return self._direct(code, vsup, temp, solution, longer)
+
+    def settle(self, code, vsup, temp):
+        """Find the operating point and leave the circuit there, so that the next analysis starts on it."""
         if self.state == (code, vsup, temp):
             return
-        self.spice.run([f"alterparam code={code}", f"alterparam vsup={vsup}", "reset", f"option temp={temp}"])
+        self.state = None
+        # Newton's method from the last operating point failed at most new codes and took up
+        # to 30 s to do so, so the boost comes first, and the way that worked last is tried first.
+        last = self.solution or self.start
+        attempts = [("through the FAST boost", self._boosted, last),
+                    ("through the FAST boost under a shunt", self._shunted, last),
+                    ("directly", self._direct, last)]
+        if self.solution:
+            attempts += [("through the FAST boost from the committed hints", self._boosted, self.start),
+                         ("through the FAST boost under a shunt from the committed hints", self._shunted, self.start),
+                         ("directly from the committed hints", self._direct, self.start)]
+        attempts.sort(key=lambda attempt: attempt[1] != self.preferred)
+        for how, attempt, start in attempts:
+            solution = attempt(code, vsup, temp, start)
+            if solution is not None:
+                self.preferred = attempt
+                break
+            self.log(f"code {code} at {vsup:g} V and {temp:g} C: no operating point {how}")
+        else:
+            raise SimulationError(f"no DC operating point at code {code}, {vsup:g} V and {temp:g} C")
+        self.spice.run(self.hint_commands(solution) + self.reset_commands(temp))
+        self.solution = solution
         self.state = (code, vsup, temp)
 
     def analyse(self, commands):
-        # A failed operating point falls back to a short transient one, which leaves the picoamp
-        # nodes unsettled, so it is retried once with finer stepping and otherwise counted as a failure.
         lines = self.spice.run(commands)
-        if any("Transient op started" in line for line in lines):
-            self.log("operating point fell back to a transient one, retrying with finer stepping")
-            self.spice.run(["option gminsteps=100 srcsteps=100"])
-            lines = self.spice.run(commands)
-            self.spice.run(["option gminsteps=10 srcsteps=10"])
-            if any("Transient op started" in line for line in lines):
-                raise SimulationError("no DC operating point")
+        if any("Transient op" in line for line in lines):
+            raise SimulationError("the analysis lost its operating point")
         return lines
 
     def ratio(self, code):
-        self.set(code, TRIM_VDD, TRIM_TEMP)
+        self.settle(code, TRIM_VDD, TRIM_TEMP)
         values = self.spice.figures(self.analyse([
             f"ac dec 1 {TARGET_HZ:g} {MIDBAND_HZ:g}",
-            "let hp_mag = mag(v(xdut.outp))",
+            f"let hp_mag = mag(v({self.output}))",
             "let hp_low = hp_mag[0]",
             "let hp_mid = hp_mag[1]",
             'echo "hp_low = $&hp_low"',
@@ -222,18 +408,24 @@ class Bench:
             raise SimulationError(f"no magnitudes at code {code}")
         return values["hp_low"] / values["hp_mid"]
 
-    def corner(self, code, vsup, temp):
-        self.set(code, vsup, temp)
-        path = self.workdir / f"trim_sweep_{code}_{vsup:g}v_{temp:g}c.txt"
-        self.analyse(["ac dec 20 1 100k", f"wrdata {path} mag(v(xdut.outp))", "destroy all"])
+    def corner(self, code, vsup, temp, workdir):
+        self.settle(code, vsup, temp)
+        path = Path(workdir) / f"trim_sweep_{code}_{vsup:g}v_{temp:g}c.txt"
+        self.analyse(["ac dec 20 1 100k", f"wrdata {path} mag(v({self.output}))", "destroy all"])
         try:
             freq, mag = read_response(path)
             return highpass_corner(freq, mag, MIDBAND_HZ)
         except (OSError, ResponseError) as error:
             raise SimulationError(f"corner at code {code}: {error}") from None
 
-    def close(self):
-        self.spice.close()
+
+def search(bench, log):
+    """The trim code of the bench at 27 C and 1.2 V, held at the nearer end when out of range."""
+    try:
+        return search_code(bench.ratio, log=log)
+    except TrimRangeError as error:
+        log(f"out of range, code held at {error.code}: {error}")
+        return error.code
 
 
 def environment():
@@ -247,39 +439,39 @@ def environment():
 def main():
     env = environment()
     vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-    root = Path(__file__).resolve().parents[1]
+    workdir = Path(env["SIGNOFF_DIR"])
 
     def log(message):
         print(f"trim: {message}", file=sys.stderr, flush=True)
 
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, search at {TRIM_VDD:g} V and {TRIM_TEMP:g} C, "
         f"target ratio {TARGET_RATIO:.4f}")
-    bench = None
+    spice = None
     try:
-        bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, log)
+        hints = read_hints(vdd=vdd)
+        deck = workdir / "trim.sp"
+        deck.write_text(trim_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], sorted(hints), hints))
+        spice = Ngspice(deck, workdir)
+        bench = Bench(spice, hints, log)
 
         # search at 27 C and 1.2 V
-        try:
-            code = search_code(bench.ratio, log=log)
-        except TrimRangeError as error:
-            log(f"out of range, code held at {error.code}: {error}")
-            code = error.code
+        code = search(bench, log)
 
         # corners along the way
         figures = {}
         for reference in (0, 16, 31):
-            figures[f"fc_code{reference}_hz"] = bench.corner(reference, TRIM_VDD, TRIM_TEMP)
+            figures[f"fc_code{reference}_hz"] = bench.corner(reference, TRIM_VDD, TRIM_TEMP, workdir)
 
         # hold the code at the corner's own supply and temperature
-        figures["fc_untrimmed_hz"] = bench.corner(NOMINAL_CODE, vdd, temp)
+        figures["fc_untrimmed_hz"] = bench.corner(NOMINAL_CODE, vdd, temp, workdir)
         figures["code"] = code
-        figures["fc_trimmed_hz"] = bench.corner(code, vdd, temp)
-    except (SimulationError, MonotonicityError, ValueError) as error:
+        figures["fc_trimmed_hz"] = bench.corner(code, vdd, temp, workdir)
+    except (OSError, SimulationError, MonotonicityError, ValueError) as error:
         log(f"failed: {error}")
         return 1
     finally:
-        if bench:
-            bench.close()
+        if spice:
+            spice.close()
 
     for name, value in figures.items():
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4g}", flush=True)

@@ -116,7 +116,7 @@ def recovery_expected(drift=1e-3, step=2e-3, early=0.0, late=0.0):
 def test_recovery_known_answer(params, tmp_path):
     figures = clean(simulate("recovery", stub("recovery", **params), tmp_path),
                     "residual_uv", "excursion_mv", "prepulse_drift_uv", "blank_end_s")
-    assert figures["blank_end_s"] == pytest.approx(16.3e-3, abs=2e-6)
+    assert figures["blank_end_s"] == pytest.approx(16.1e-3, abs=2e-6)
     for name, value in recovery_expected(**params).items():
         assert figures[name] == pytest.approx(value, rel=0.005), name
 
@@ -129,9 +129,9 @@ def test_recovery_missing_outp_fails(tmp_path):
 
 
 # Without a RST fall after the pulse there is no blanking end to measure from.
-@pytest.mark.parametrize("blanking", ["15.47m 0 17.5m 0)", "15.47m 0 15.48m 1.2 17.5m 1.2)"], ids=["missing", "stuck"])
+@pytest.mark.parametrize("blanking", ["15.47m 0 17.2m 0)", "15.47m 0 15.48m 1.2 17.2m 1.2)"], ids=["missing", "stuck"])
 def test_recovery_without_blank_end_fails(blanking, tmp_path):
-    circuit = edited(stub("recovery"), "15.47m 0 15.48m 1.2 15.89m 1.2 15.91m 0 16.0m 0 16.01m 1.2 16.2m 1.2 16.4m 0)",
+    circuit = edited(stub("recovery"), "15.47m 0 15.48m 1.2 15.89m 1.2 15.91m 0 15.95m 0 15.96m 1.2 16.0m 1.2 16.2m 0)",
                      blanking)
     run = simulate("recovery", circuit, tmp_path)
     refuses(run, "residual_uv")

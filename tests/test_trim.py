@@ -8,8 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from trim import (MonotonicityError, TARGET_RATIO, TrimRangeError, first_order_ratio,  # noqa: E402
-                  search_code)
+from trim import (Bench, MonotonicityError, SimulationError, TARGET_RATIO, TrimRangeError, bits,  # noqa: E402
+                  first_order_ratio, hint_lines, read_hints, search_code, state_lines)
+
+CASES = ROOT / "tests" / "cases"
 
 
 def part(untrimmed_hz):
@@ -86,3 +88,119 @@ def test_target_out_of_range(untrimmed_hz, end):
 def test_bad_ratio_fails(bad):
     with pytest.raises(ValueError):
         search_code(lambda code: bad)
+
+
+# operating-point hints
+@pytest.mark.parametrize("vdd, ref, outp", [(1.08, 0.38, 0.381), (1.2, 0.35, 0.351), (1.32, 0.32, 0.321)])
+def test_hints_of_the_corner_block(vdd, ref, outp):
+    hints = read_hints(CASES / "hints_per_corner.inc", vdd=vdd)
+    print(f"{vdd} V: {hints}")
+    assert hints["v(ref)"] == ref
+    assert hints["v(xdut.outp)"] == outp
+
+
+def test_hints_on_one_line():
+    hints = read_hints(CASES / "hints_per_corner.inc", vdd=1.2)
+    assert hints == {"v(ref)": 0.35, "v(xdut.outp)": 0.351, "v(xdut.xpre.x)": 0.349}
+
+
+@pytest.mark.parametrize("case", ["hints_garbled.inc", "hints_unclosed.inc", "hp_garbled.txt"])
+def test_bad_hint_file_fails(case):
+    with pytest.raises(ValueError) as error:
+        read_hints(CASES / case)
+    print(f"{case}: {error.value}")
+
+
+# bench state
+@pytest.mark.parametrize("code, expected", [(10, [0, 1, 0, 1, 0]), (17, [1, 0, 0, 0, 1]), (31, [1] * 5)])
+def test_bits_lsb_first(code, expected):
+    assert bits(code) == expected
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        bits(code)
+
+
+def test_state_lines_hold_code_and_supply():
+    lines = "\n".join(state_lines(17, 1.08))
+    assert ".param vsup_from=1.08 vsup_to=1.08" in lines
+    assert ".param bit0_from=1 bit0_to=1" in lines and ".param bit4_from=1 bit4_to=1" in lines
+    assert ".param bit1_from=0 bit1_to=0" in lines
+    assert "EFAST" in lines
+    assert "EFAST" not in "\n".join(state_lines(17, 1.08, boost=False))
+
+
+def test_hint_lines_are_parameters():
+    lines = hint_lines(["v(a)", "v(b)"], {"v(a)": 0.25, "v(b)": 0.5})
+    assert lines == [".param hint0=0.25", ".param hint1=0.5", ".nodeset v(a)={hint0}", ".nodeset v(b)={hint1}"]
+
+
+class FakeSpice:
+    """Answers the bench's commands. An operating point converges only under the listed settings."""
+
+    def __init__(self, converges):
+        self.converges = converges
+        self.params = {}
+        self.commands = []
+
+    def run(self, commands):
+        lines = []
+        for command in commands:
+            self.commands.append(command)
+            words = command.split()
+            if words[0] == "alterparam":
+                name, value = words[1].split("=")
+                self.params[name] = float(value)
+            elif words[0] in ("op", "dc"):
+                if not self.converges(self.params, words[0]):
+                    lines.append("Note: Transient op started")
+            elif words[0] == "print":
+                lines += [f"{name} = {0.35 + self.params.get('fast_to', 0) * 0.1}" for name in words[1:]]
+            elif words[0] == "echo":
+                name = command.split('"')[1].split(" = ")[0]
+                lines.append(f"{name} = 0.4")
+        return lines
+
+
+def fake_bench(converges):
+    messages = []
+    spice = FakeSpice(converges)
+    bench = Bench(spice, {"v(ref)": 0.35, "v(xdut.outp)": 0.35}, messages.append)
+    return bench, spice, messages
+
+
+def test_settle_through_the_boost():
+    bench, spice, messages = fake_bench(lambda params, analysis: True)
+    bench.settle(12, 1.2, 27)
+    print(messages)
+    assert not messages
+    assert bench.state == (12, 1.2, 27)
+    assert "dc vmove 0 1 0.05" in spice.commands
+    assert spice.commands[-1] == "option temp=27"
+    assert spice.params["bit2_from"] == 1 and spice.params["bit3_from"] == 1 and spice.params["bit0_from"] == 0
+
+
+def test_settle_falls_back_to_a_direct_operating_point():
+    bench, spice, messages = fake_bench(lambda params, analysis: params.get("fast_from") == 0 and analysis == "op"
+                                        and params.get("fast_to") == 0)
+    bench.settle(5, 1.32, 70)
+    print(messages)
+    assert len(messages) == 2 and "FAST boost" in messages[0]
+    assert bench.state == (5, 1.32, 70)
+
+
+def test_settle_without_operating_point_fails():
+    bench, spice, messages = fake_bench(lambda params, analysis: False)
+    with pytest.raises(SimulationError):
+        bench.settle(5, 1.2, 27)
+    print(messages)
+    assert bench.state is None
+
+
+def test_nan_voltage_is_no_operating_point():
+    bench, spice, messages = fake_bench(lambda params, analysis: True)
+    spice.run = lambda commands, run=spice.run: [line.replace("0.35", "nan") for line in run(commands)]
+    with pytest.raises(SimulationError):
+        bench.settle(5, 1.2, 27)

@@ -50,8 +50,56 @@ FAST high for 320 us and S_rst closed for 5 ms. It writes every node of the
 afe and, renamed, every node of the stab bench, whose pad sits at REF. A
 circuit change that moves a node needs ``make nodeset`` again.
 
+Trim search
+-----------
+
+The trim search moves the code, and with it the picoamp nodes of the divider
+and the transconductor, which the committed hints do not follow. From the last
+operating point or from the hints, Newton's method failed at most new codes,
+and at ss_cold at 0 C at every code but the nominal one. ``scripts/trim.py``
+now finds each operating point in one ngspice run, so that a mismatch sample
+is kept, in this order:
+
+1. With FAST high, where the trim divider runs a hundred times faster, from
+   the last operating point, then a DC sweep of a source that takes FAST down
+   to zero, whose last point is the start of the operating point without it.
+2. The same with 1 TOhm from every node to ground during the boost and the
+   sweep, stepped back up to the configured shunt in three operating points
+   with up to 1000 Newton iterations each. At ss_cold the reference filter's
+   node of some TOhm moved REF by a millivolt from one sweep point to the next
+   and stopped the sweep near FAST = 0.45 VDD without it, while at tt the
+   shunt itself stopped the sweep.
+3. Directly from the last operating point, then from the committed hints.
+
+The way that worked last is tried first. The ``.nodeset`` values are deck
+parameters, so that ``alterparam`` and ``reset`` move them, and a fall-back
+to a transient operating point counts as a failure. Raising the iteration
+limit for every operating point made the boost fail at tt, so it is raised
+only where the shunt is released.
+
+With this order ``signoff sim signoff/shoal_front.toml trim --corner C --samples 0``,
+and ``--corner tt --samples 20`` for the samples (schematic),
+converges everywhere:
+
+=====================  ==========  ==============  ==============  ==========
+Run                    Code        Trimmed         Untrimmed       CPU time
+=====================  ==========  ==============  ==============  ==========
+tt                     11          97.25 Hz        94.36 Hz        1 min 6 s
+ss_cold                17          106.9 Hz        89.0 Hz         3 min 57 s
+ff_hot                 7           94.65 Hz        102.0 Hz        1 min 9 s
+tt, 20 samples         11 to 13    97.0-99.5 Hz    91.1-96.2 Hz    1 min 6 s
+=====================  ==========  ==============  ==============  ==========
+
+The codes lie well inside 1 to 30, so the divider was left as it is. The
+CPU time of a sample is the average of the 20, taken with eight runs sharing
+the machine. At ss_cold the ratio at one code moved by 0.3 % between runs
+that reached the operating point by different ways, which is the size of the
+reference filter's ill-conditioning at 27 C.
+
 Status
 ------
 
 The ``ac``, ``noise``, ``psrr`` (with its ten samples), ``stab`` and ``leak``
-benches converge at every corner without a transient operating point.
+benches converge at every corner without a transient operating point. The trim search
+converges at every corner and in all 20 samples, and so does the ``recovery``
+bench, which runs the same search.

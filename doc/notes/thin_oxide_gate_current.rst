@@ -33,3 +33,7 @@ headroom for the tail with REF at 0.40 V, so REF was lowered to 0.35 V. The
 gate current into X is now below 1e-7 pA at every corner, and the ``leak``
 bench reports the offset between OUTP and X that any remaining current into X
 produces (0.09 mV at tt and 70 C).
+
+S_rst and S_ser have since become thick oxide as well, with dummies of their
+own type (doc/notes/reset_switch_thick_oxide.rst and
+doc/notes/held_plate_leakage.rst).
