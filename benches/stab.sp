@@ -28,10 +28,6 @@ XCAP top x outp cap_array
 XOTA ref x outa ibota vdd 0 ota
 XFB outp ref x itail vdd 0 fb_gm
 XDIV iunit 0 t1 0 t3 0 itail vdd 0 trim_div
-XWTOP top 0 cparasitic c=200f
-XWX x 0 cparasitic c=15f
-XWOUTP outp 0 cparasitic c=20f
-XWTAIL itail 0 cparasitic c=5f
 
 * operating-point hints
 .include benches/stab_nodeset.inc
