@@ -1,25 +1,18 @@
 #!/usr/bin/env python3
-"""C1/CF of the capacitor array, from an AC run of its extracted netlist.
-
-A command bench of signoff/cap_array.toml. X is held at 0 V by a source that
-reads its current. TOP is driven with 1 V while OUTP is held at 0 V, then the
-other way round. The ratio of the two currents into X is
-(C1 + wiring from X to TOP) / (CF + wiring from X to OUTP), which is the gain
-with an ideal OTA. The worst ratio from 100 Hz to 10 kHz, the one farthest
-from 50, is printed as 'ratio'.
-"""
+"""C1/CF of the capacitor array."""
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from block_bench import environment, read_currents, run, run_deck  # noqa: E402
+
+
 NOMINAL = 50.0
 REPORT_HZ = 1e3
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|unable to open|"
-                   r"could not find|unknown subckt|no such", re.I | re.M)
 
+# X is held at 0 V by a source that reads its current, while TOP and then OUTP are driven with
+# 1 V, so the ratio of the two currents is the gain with an ideal OTA, wiring included.
 DECK = """\
 * C1/CF of cap_array
 .include "{header}"
@@ -39,25 +32,6 @@ wrdata from_outp.txt i(vx)
 .endc
 .end
 """
-
-
-def read_currents(path):
-    """[(frequency, complex current)] from an ngspice wrdata file of one complex vector."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            freq, real, imag = map(float, words)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: expected frequency, real and imaginary part, got {line.strip()!r}") from None
-        if not all(map(math.isfinite, (freq, real, imag))) or freq <= 0:
-            raise ValueError(f"{path}:{number}: bad values {line.strip()!r}")
-        rows.append((freq, complex(real, imag)))
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    return rows
 
 
 def ratios(from_top, from_outp):
@@ -87,24 +61,12 @@ def farads(rows, at_hz=REPORT_HZ):
 
 def simulate(folder, header, netlist):
     """Run the deck in folder; return the two current files."""
-    deck = folder / "cap_ratio.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist))
-    for name in ("from_top.txt", "from_outp.txt"):
-        (folder / name).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "cap_ratio.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}); see {folder / 'cap_ratio.log'}")
-    return folder / "from_top.txt", folder / "from_outp.txt"
+    return run_deck(folder, "cap_ratio", DECK.format(header=header, netlist=netlist), ["from_top.txt", "from_outp.txt"])
 
 
 def main():
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        raise RuntimeError(f"{missing} is not set: run this through signoff") from None
-    top_file, outp_file = simulate(Path(folder), header, netlist)
+    header, netlist, folder = environment()
+    top_file, outp_file = simulate(folder, header, netlist)
     from_top, from_outp = read_currents(top_file), read_currents(outp_file)
     freq, ratio = worst(ratios(from_top, from_outp))
     print(f"cap_ratio: worst at {freq:g} Hz")
@@ -114,7 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, RuntimeError, ValueError) as error:
-        sys.exit(f"cap_ratio: {error}")
+    run("cap_ratio", main)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Open-loop gain of the preamplifier OTA"""
+"""Open-loop gain of the preamplifier OTA."""
 import cmath
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from block_bench import environment, read_columns, run, run_deck  # noqa: E402
+
 
 # REF on INP, and the bias block's current out of IB
 REF_VOLTS = 0.35
@@ -14,8 +15,6 @@ BIAS_AMPS = 1e-6
 REPORT_HZ = 1e3
 # OUT must settle near REF, or the output stack is not where it runs in the preamplifier
 OUT_RANGE = (0.25, 0.45)
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|unable to open|"
-                   r"could not find|unknown subckt|no such|singular matrix", re.I | re.M)
 
 # The inductor closes the loop from OUT to INM at DC only, so OUT settles at REF plus the offset.
 # Above a few uHz the capacitor holds its far end, and INM sees the AC source alone.
@@ -39,26 +38,6 @@ wrdata gain.txt v(out) v(inm)
 .endc
 .end
 """
-
-
-def read_columns(path, count):
-    """Rows of count floats from an ngspice wrdata file."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != count:
-            raise ValueError(f"{path}:{number}: expected {count} numbers, got {line.strip()!r}")
-        if not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: bad values {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    return rows
 
 
 def read_gain(path):
@@ -101,26 +80,13 @@ def output_level(path, bounds=OUT_RANGE):
 
 def simulate(folder, header, netlist):
     """Run the deck in folder and return the files of OUT's level and of the gain."""
-    deck = folder / "ota_gain.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, ref=REF_VOLTS, bias=BIAS_AMPS))
-    files = folder / "out_dc.txt", folder / "gain.txt"
-    for one in files:
-        one.unlink(missing_ok=True)
-    print(f"ota_gain: running ngspice in {folder}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ota_gain.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log) or not all(one.exists() for one in files):
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}); see {folder / 'ota_gain.log'}")
-    return files
+    text = DECK.format(header=header, netlist=netlist, ref=REF_VOLTS, bias=BIAS_AMPS)
+    return run_deck(folder, "ota_gain", text, ["out_dc.txt", "gain.txt"])
 
 
 def main():
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        raise RuntimeError(f"{missing} is not set: run this through signoff") from None
-    level_file, gain_file = simulate(Path(folder), header, netlist)
+    header, netlist, folder = environment()
+    level_file, gain_file = simulate(folder, header, netlist)
     volts = output_level(level_file)
     decibels, degrees = gain_db(read_gain(gain_file))
     print(f"ota_gain: OUT at {volts:.4f} V, phase {degrees:.1f} degrees at {REPORT_HZ:g} Hz")
@@ -129,7 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, RuntimeError, ValueError) as error:
-        sys.exit(f"ota_gain: {error}")
+    run("ota_gain", main)

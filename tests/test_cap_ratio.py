@@ -39,7 +39,7 @@ def test_worst_is_farthest_from_50_in_either_order(found, expected):
 
 
 def test_garbled_file_fails():
-    with pytest.raises(ValueError, match="expected frequency"):
+    with pytest.raises(ValueError, match="expected 3 numbers"):
         read_currents(CASES / "cap_ratio_garbled.txt")
 
 

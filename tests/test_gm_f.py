@@ -47,7 +47,7 @@ def test_no_current_fails():
 
 def test_garbled_missing_or_empty_file_fails(tmp_path):
     print("gm_f: bad current files")
-    with pytest.raises(ValueError, match="expected frequency"):
+    with pytest.raises(ValueError, match="expected 3 numbers"):
         read_currents(CASES / "gm_f_garbled.txt")
     with pytest.raises(OSError):
         read_currents(CASES / "gm_f_no_such_file.txt")
