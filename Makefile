@@ -7,7 +7,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: all setup build gmid nodeset seq-cosim test tt signoff clean
+.PHONY: all setup build gmid nodeset extracted seq-cosim test tt signoff clean
 
 all: build
 
@@ -24,9 +24,13 @@ build: setup gmid seq seq-cosim layout
 gmid: setup
 	$(PYTHON) scripts/gmid.py --corner tt --temp 27 --vds 0.4
 
-# operating-point hints, committed; rerun after a circuit change
-nodeset: setup
+# operating-point hints, committed; rerun after a circuit or layout change
+nodeset: setup extracted
 	$(PYTHON) scripts/nodeset.py
+
+# extracted netlists of the drawn blocks, for the hints
+extracted: layout
+	for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml || exit 1; done
 
 seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py

@@ -13,7 +13,7 @@ VSTIM stim_drv 0 DC 0
 RSTIM stim_drv stim 100
 
 .control
-save @n.xdut.xafe.xpre.xfb.xm1a.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1c.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1d.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1e.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1f.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1g.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm1h.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xfb.xm2.nsg13_hv_pmos[ids]
+save @n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids]
 save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff)
 tran 2u 12m 0 5u
 
@@ -43,7 +43,8 @@ let fast_step_mv = abs(reff_after - reff_before) * 1e3
 echo "fast_step_mv = $&fast_step_mv"
 
 * transconductor tail at the end of INIT against its final value
-let tail = abs(@n.xdut.xafe.xpre.xfb.xm1a.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1c.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1d.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1e.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1f.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1g.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm1h.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xfb.xm2.nsg13_hv_pmos[ids])
+* The divider devices that feed ITAIL carry the tail, and stay named when fb_gm is extracted.
+let tail = abs(@n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids])
 let t_before_end = init_end_s - 1u
 meas tran tail_init_a find tail at=$&t_before_end
 meas tran tail_final_a avg tail from=11.5m to=12m

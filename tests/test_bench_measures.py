@@ -178,12 +178,13 @@ def tail_probe(tmp_path_factory):
 
 
 def tail_circuit():
-    circuit = edited(stub("startup"), "VTAIL itail 0 DC 0.9", "VTAIL itail 0 DC 0.9\nXFB stub_fb")
+    circuit = edited(stub("startup"), "VTAIL itail 0 DC 0.9", "VTAIL itail 0 DC 0.9\nXDIV stub_div")
     return circuit + (CASES / "measure_startup_fb.inc").read_text()
 
 
 # The kit's PSP instances are replaced by a Verilog-A probe that reports a known ids.
-@pytest.mark.parametrize("level, expected", [(0.9, 9.0), (1.2, 18.0)])
+# 21 uA of the 36 uA follow ctl1, so ctl1 at 0.9 and at 1.2 read 5.83 % and 11.67 %
+@pytest.mark.parametrize("level, expected", [(0.9, 5.8333), (1.2, 11.6667)])
 def test_startup_tail_current(level, expected, tail_probe, tmp_path):
     circuit = tail_circuit() + f".param ctl_init={level}\n"
     figures = clean(simulate("startup", circuit, tmp_path, osdi=tail_probe), "tail_error_pct", "settle_ms")
@@ -191,7 +192,7 @@ def test_startup_tail_current(level, expected, tail_probe, tmp_path):
 
 
 def test_startup_missing_tail_device_fails(tail_probe, tmp_path):
-    circuit = edited(tail_circuit(), "XM1C ctl1 stub_fet scale=-3u", "")
+    circuit = edited(tail_circuit(), "XBL1B ctl1 stub_fet scale=-3u", "")
     run = simulate("startup", circuit, tmp_path, osdi=tail_probe)
     refuses(run, "tail_error_pct")
 
