@@ -19,7 +19,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: setup gmid seq seq-cosim layout
+build: setup gmid seq seq-cosim layout extracted
 
 gmid: setup
 	$(PYTHON) scripts/gmid.py --corner tt --temp 27 --vds 0.4
@@ -28,9 +28,10 @@ gmid: setup
 nodeset: setup extracted
 	$(PYTHON) scripts/nodeset.py
 
-# extracted netlists of the drawn blocks, for the hints
+# extracted netlists of the drawn blocks, and the OTA's with its fingers merged
 extracted: layout
 	for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml || exit 1; done
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py

@@ -81,11 +81,12 @@ def power_up(fixture):
 
 def netlists():
     """The cells as the benches simulate them, the drawn blocks from their extracted netlists."""
-    drawn = {cell["name"] for cell in tomllib.loads(CONFIG.read_text())["cell"] if cell.get("layout")}
+    drawn = {cell["name"]: cell.get("extracted", f"build/extracted/{cell['name']}.spice")
+             for cell in tomllib.loads(CONFIG.read_text())["cell"] if cell.get("layout")}
     found = []
     for cell in CELLS:
         if cell in drawn:
-            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+            path = ROOT / drawn[cell]
             if not path.is_file():
                 raise SystemExit(f"nodeset: {path} is missing; run 'make extracted' first")
             found.append(path)

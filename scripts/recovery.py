@@ -22,7 +22,8 @@ CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*")
 INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$")
 
 # devices whose mismatch draw must be the same in both settings of the deck
-WITNESSES = ["n.xafe.xpre.xfb.xm2.nsg13_hv_pmos", "n.xafe.xpre.xota.xm1.nsg13_hv_pmos",
+# devices of blocks that stay schematic, so that their names survive extraction
+WITNESSES = ["n.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos", "n.xafe.xbias.xbp1.nsg13_hv_pmos",
              "n.xafe.xpre.xsw.xrn.nsg13_hv_nmos"]
 
 

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted netlist into multi-finger devices."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SIZE = re.compile(r"^([+-]?\d+(?:\.\d*)?(?:e[+-]?\d+)?)([a-z]*)$", re.I)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUMMED = ("ad", "as", "pd", "ps")
+
+
+def value(text):
+    """A SPICE number with an optional scale letter."""
+    match = SIZE.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def parse_device(line):
+    """(name, drain, gate, source, bulk, model, parameters) of a four-terminal device line."""
+    words = line.split()
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise ValueError(f"not a four-terminal device: {line!r}")
+    parameters = {}
+    for word in words[6:]:
+        key, sign, number = word.partition("=")
+        if not sign:
+            raise ValueError(f"bad parameter {word!r} in {line!r}")
+        parameters[key.lower()] = number
+    return words[0], *words[1:6], parameters
+
+
+def merge(lines):
+    """The lines with identical parallel MOS fingers merged, in order of first appearance.
+
+    Fingers merge when they share gate, bulk, model, w, l and the remaining parameters, and
+    connect the same two nets as drain and source in either order. The merged device has
+    ng fingers of the same width, and the summed junction areas and perimeters.
+    """
+    groups, order, others = {}, [], []
+    for line in lines:
+        words = line.split()
+        if not line.upper().startswith("X") or len(words) < 6 or any("=" in word for word in words[1:6]):
+            others.append(line)
+            continue
+        name, drain, gate, source, bulk, model, parameters = parse_device(line)
+        if "w" not in parameters or "l" not in parameters:
+            raise ValueError(f"device {name} has no w or l")
+        fixed = tuple(sorted((key, number) for key, number in parameters.items() if key not in SUMMED + ("ng",)))
+        key = (tuple(sorted((drain, source))), gate, bulk, model, fixed, parameters.get("ng", "1"))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((name, drain, source, parameters))
+
+    merged = []
+    for key in order:
+        members = groups[key]
+        name, drain, source, parameters = members[0]
+        _, gate, bulk, model, fixed, fingers = key
+        count = len(members) * int(fingers)
+        width = value(parameters["w"]) * len(members)
+        words = [name, drain, gate, source, bulk, model]
+        words += [f"{item}={number}" for item, number in fixed if item != "w"]
+        words += [f"w={width:.6g}", f"ng={count}"]
+        for item in SUMMED:
+            if item in parameters:
+                words.append(f"{item}={sum(value(member[3][item]) for member in members):.6g}")
+        merged.append(" ".join(words))
+
+    # devices go first, then the parasitic capacitors and the rest in their own order
+    header = [line for line in others if line.lower().startswith(".subckt")]
+    tail = [line for line in others if not line.lower().startswith(".subckt")]
+    return header + merged + tail
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args()
+    lines = args.netlist.read_text().splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise ValueError(f"{args.netlist} holds no .subckt")
+    result = merge(lines)
+    args.out.write_text("\n".join(result) + "\n")
+    devices = sum(1 for line in lines if line.upper().startswith("X"))
+    print(f"merge_fingers: {devices} devices into {sum(1 for line in result if line.upper().startswith('X'))}"
+          f", wrote {args.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"merge_fingers: {error}")
