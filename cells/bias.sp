@@ -92,12 +92,14 @@ XCF reff VSS cap_cmim w=115u l=115u
 XRFS refgen FAST reff VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * REF buffer, unity gain, 0.5 uA
-* Thick-oxide pair, so that no gate current loads reff. The pair runs near gm/ID 18 with
-* 400 um2 each, and the NMOS load at L = 20u runs near gm/ID 10, so the buffer adds about
-* 60 nV/rtHz at REF. XCR sets the output pole well below the mirror's.
+* Thick-oxide pair, so that no gate current loads reff. The pair runs in weak inversion,
+* 400/2 um each at 0.25 uA, because its source-gate drop sets the tail's headroom: at
+* ss_cold 40/10 um needed 0.69 V and left XBT 9 mV, so REF carried -24 dB of the supply
+* ripple; 400/2 um needs 0.59 V and leaves 0.11 V (REF ripple -52 dB). The NMOS load at
+* L = 40u runs near gm/ID 10. XCR sets the output pole; the loop keeps about 80 degrees.
 XBT nbt pd VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XBP1 nb1 reff nbt nbt sg13_hv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XBP2 REF REF nbt nbt sg13_hv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XBP1 nb1 reff nbt nbt sg13_hv_pmos w=400u l=2u ng=16 as=136p ad=136p ps=800.68u pd=800.68u
+XBP2 REF REF nbt nbt sg13_hv_pmos w=400u l=2u ng=16 as=136p ad=136p ps=800.68u pd=800.68u
 XBN1 nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBN2 REF nb1 VSS VSS sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCR REF VSS cap_cmim w=50u l=50u

@@ -1,16 +1,15 @@
-# One-off runs of the short benches at the crossings, outside CI
+# One-off runs of the short benches at the crossings, outside CI.
+# 'make -j4 crossings' runs the four crossings side by side, one core each.
 
 CROSSINGS := ss_cold_high ff_hot_low ss_passive_bcs ff_passive_wcs
 CROSSING_BENCHES := ac psrr noise stab leak startup trim
 
-.PHONY: crossings
+.PHONY: crossings $(addprefix crossing-,$(CROSSINGS))
 
-crossings: build
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+$(addprefix crossing-,$(CROSSINGS)): crossing-%: build
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
-	  done; \
-	done
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
+	  -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1 \
+	  || echo "crossings: a bench at $* failed; see build/crossings/$*.log"

@@ -160,8 +160,8 @@ RELEASE_ITERATIONS = 1000
 def read_hints(path=HINTS, vdd=TRIM_VDD):
     """The .nodeset values of a hint file, by node, from the block whose supply condition holds.
 
-    The file may hold one block per corner under .if, .elseif and .else with conditions of the
-    form (vdd < 1.14) or (vdd > 1.26), as 'make nodeset' writes them.
+    The file may hold one set for every corner, as 'make nodeset' writes it, or one block per
+    corner under .if, .elseif and .else with conditions of the form (vdd < 1.14) or (vdd > 1.26).
     """
     hints, stack = {}, []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):

@@ -96,10 +96,26 @@ the machine. At ss_cold the ratio at one code moved by 0.3 % between runs
 that reached the operating point by different ways, which is the size of the
 reference filter's ill-conditioning at 27 C.
 
+Third round
+-----------
+
+With the OTA simulated from its extracted netlist, the sign-off run of the
+``stab`` bench at ss_cold fell back to a transient operating point in
+recording mode, whose state had the reference filter's node at 5 mV and OUTP
+railed at 24 mV, so the loop gain never crossed unity and the row gave no
+value. The same deck, started from the same hints, converged by Newton's
+method alone when the limit of iterations for an operating point was raised
+from ngspice's 100 to 300. The ``[spice]`` options of the sign-off
+configuration now carry ``itl1=1000``, a count and not a time. After it the
+``stab`` bench converged at every corner and mode without a transient
+operating point but one: in reset with S_ser open (``reset_open``) at ss_cold,
+where TOP is held only by the switches' leakage and has no DC path.
+
 Status
 ------
 
 The ``ac``, ``noise``, ``psrr`` (with its ten samples), ``stab`` and ``leak``
-benches converge at every corner without a transient operating point. The trim search
+benches converge at every corner without a transient operating point, except
+the ``reset_open`` mode of ``stab`` at ss_cold named above. The trim search
 converges at every corner and in all 20 samples, and so does the ``recovery``
 bench, which runs the same search.
