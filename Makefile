@@ -31,7 +31,7 @@ nodeset: setup extracted
 # extracted netlists of the drawn blocks, and the OTA's with its fingers merged
 extracted: layout
 	for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml || exit 1; done
-	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice --schematic cells/ota.sp
 
 seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py

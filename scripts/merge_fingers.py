@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Merge the parallel fingers of an extracted netlist into multi-finger devices."""
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -76,15 +77,65 @@ def merge(lines):
     return header + merged + tail
 
 
+def device_key(drain, gate, source, bulk, model, parameters):
+    """What a device connects to and its length, the same in the schematic and the layout."""
+    return (frozenset((drain.lower(), source.lower())), gate.lower(), bulk.lower(), model.lower(),
+            round(value(parameters["l"]) * 1e9))
+
+
+def schematic_names(lines):
+    """Schematic device names by device_key; parallel devices A, B, C give their common stem."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not line.upper().startswith("X") or len(words) < 6 or any("=" in word for word in words[1:6]):
+            continue
+        name, drain, gate, source, bulk, model, parameters = parse_device(line)
+        if "l" in parameters:
+            found.setdefault(device_key(drain, gate, source, bulk, model, parameters), []).append(name)
+    names = {}
+    for key, members in found.items():
+        stem = os.path.commonprefix(members) if len(members) > 1 else members[0]
+        names[key] = stem if len(stem) > 1 else members[0]
+    return names
+
+
+def rename(lines, schematic):
+    """Name each merged device after the schematic device that it matches, so that per-device
+    tables of the extracted block read like the schematic's. Unmatched devices, the layout's
+    dummies, keep the extractor's names."""
+    names = schematic_names(schematic)
+    used, result = set(), []
+    for line in lines:
+        words = line.split()
+        if line.upper().startswith("X") and len(words) >= 6 and not any("=" in word for word in words[1:6]):
+            name, drain, gate, source, bulk, model, parameters = parse_device(line)
+            wanted = names.get(device_key(drain, gate, source, bulk, model, parameters), name) if "l" in parameters else name
+            candidate, count = wanted, 1
+            while candidate.lower() in used:
+                count += 1
+                candidate = f"{wanted}_{count}"
+            used.add(candidate.lower())
+            line = " ".join([candidate] + words[1:])
+        result.append(line)
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("out", type=Path)
+    parser.add_argument("--schematic", type=Path, help="name the merged devices after this schematic's")
     args = parser.parse_args()
     lines = args.netlist.read_text().splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ValueError(f"{args.netlist} holds no .subckt")
     result = merge(lines)
+    if args.schematic:
+        schematic = args.schematic.read_text().splitlines()
+        if not any(line.lower().startswith(".subckt") for line in schematic):
+            raise ValueError(f"{args.schematic} holds no .subckt")
+        result = rename(result, schematic)
     args.out.write_text("\n".join(result) + "\n")
     devices = sum(1 for line in lines if line.upper().startswith("X"))
     print(f"merge_fingers: {devices} devices into {sum(1 for line in result if line.upper().startswith('X'))}"

@@ -53,3 +53,38 @@ def test_other_gates_widths_and_order_stay_apart():
 def test_garbled_device_fails(line):
     with pytest.raises(ValueError):
         merge_fingers.merge([".subckt bad A D T", line, line, ".ends bad"])
+
+
+SCHEMATIC = [
+    ".subckt pair A B T",
+    "XM1 D A T T sg13_hv_pmos w=75u l=0.55u ng=3",
+    "XM3A E B T T sg13_hv_pmos w=25u l=0.55u ng=1",
+    "XM3B E B T T sg13_hv_pmos w=25u l=0.55u ng=1",
+    ".ends pair",
+]
+
+
+def test_merged_devices_take_the_schematic_names():
+    renamed = devices(merge_fingers.rename(merge_fingers.merge(NETLIST), SCHEMATIC))
+    print("merge_fingers: renamed", sorted(renamed))
+    # X1 to X3 are XM1 (drain and source swapped), X4 matches the stem of XM3A and XM3B, and
+    # X5 matches the same nets and length, so it takes the stem with a suffix
+    assert sorted(renamed) == ["XM1", "XM3", "XM3_2"]
+    assert renamed["XM1"].split()[1:4] == ["T", "A", "D"]
+
+
+def test_a_device_of_another_length_keeps_its_name():
+    schematic = [line.replace("l=0.55u", "l=1u") if line.startswith("XM1") else line for line in SCHEMATIC]
+    renamed = devices(merge_fingers.rename(merge_fingers.merge(NETLIST), schematic))
+    assert "X1" in renamed and "XM1" not in renamed
+
+
+def test_a_schematic_without_subckt_is_refused(tmp_path, monkeypatch):
+    extracted = tmp_path / "x.spice"
+    extracted.write_text("\n".join(NETLIST) + "\n")
+    garbled = tmp_path / "s.sp"
+    garbled.write_text("XM1 D A T T sg13_hv_pmos w=75u l=0.55u\n")
+    monkeypatch.setattr(sys, "argv", ["merge_fingers", str(extracted), str(tmp_path / "o.spice"),
+                                      "--schematic", str(garbled)])
+    with pytest.raises(ValueError):
+        merge_fingers.main()
