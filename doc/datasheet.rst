@@ -7,11 +7,15 @@ You trim the high-pass corner with TRIM[4:0] once in production, and the
 sequencer blanks the input around each stimulation pulse without a clock
 edge being needed to start blanking.
 
-Every figure below comes from ``signoff run signoff/shoal_front.toml`` on the
-schematic (no layout is drawn yet), at the corners tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C, resistors and capacitors at their worst-case edge) and ff_hot
-(1.32 V, 70 C, best-case edge). Whole-channel figures run every analog block at
-transistor level with the synthesised sequencer in Icarus.
+Every figure below comes from ``signoff run signoff/shoal_front.toml -j 4``
+on commit 41eb094, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+resistors and capacitors at their worst-case edge) and ff_hot (1.32 V, 70 C,
+best-case edge). The OTA, the feedback transconductor and the capacitor array
+are simulated from their extracted layouts, every other block from its
+schematic. Whole-channel figures run every analog block at transistor level
+with the synthesised sequencer in Icarus. The crossings of the ranges (slow
+and cold at 1.32 V, fast and hot at 1.08 V, devices against passives) are in
+the table of the crossings (doc/crossings.rst).
 
 Pins
 ----
@@ -111,80 +115,96 @@ Performance
      - ff_hot
      - Limit
    * - gain at 1 kHz, preamplifier (dB)
-     - 34.02
+     - 34.06
+     - 34.07
      - 34.03
-     - 33.98
      - 32.5 to 34.3
    * - gain at 1 kHz, tissue to bus, whole channel (dB)
-     - 33.34
-     - 33.27
-     - 33.83
+     - 33.33
+     - 33.28
+     - 33.36
      - 31.0 to 34.3
    * - input-referred noise, 100 Hz to 5 kHz (uVrms)
-     - 5.99
-     - 5.67
-     - 6.35
-     - 6.0
+     - 4.30
+     - 3.98
+     - 4.87
+     - 6.0 (4.5 stretch)
    * - supply rejection, worst 100 Hz to 5 kHz (dB)
-     - 40.71
-     - 40.86
-     - 40.07
+     - 49.80
+     - 56.15
+     - 47.97
      - 40
    * - supply rejection at 100 kHz (dB)
-     - 33.5
-     - 34.2
-     - 32.4
+     - 36.3
+     - 37.9
+     - 35.0
      - 30 (stretch)
+   * - REF ripple at 5 kHz, relative to the supply's (dB)
+     - -50.6
+     - -52.0
+     - -48.8
+     -
    * - phase margin recording / reset (deg)
-     - 85.1 / 55.1
-     - 85.0 / 51.3
-     - 85.5 / 54.3
+     - 88.5 / 53.4
+     - 90.0 / 56.8
+     - 88.4 / 51.2
      - 60 / 45
    * - high-pass corner at code 10, untrimmed (Hz)
-     - 93.9
-     - no value
-     - 101.7 (70 C)
+     - 93.7
+     - 88.4
+     - 101.2
      -
    * - trim code found / corner after trim (Hz)
-     - 12 / 99.2
-     - no value
-     - 7 / 93.8 (70 C)
+     - 12 / 98.9
+     - 17 / 106.0
+     - 7 / 93.9
      - 1 to 30 / 75 to 125
-   * - corner at codes 0, 16, 31, 27 C (Hz)
-     - 66.6, 109.6, 151.3
-     - no value
-     - 76.8, 125.7, 173.2
+   * - corner at codes 0, 16, 31, 1.2 V and 27 C (Hz)
+     - 66.6, 109.3, 150.6
+     - 58.5, 96.1, 132.6
+     - 76.3, 125, 172
      -
    * - start-up settling after RST_N (ms)
-     - 0.002
-     - 0.011
-     - 0
+     - 0.040
+     - 0.081
+     - 0.027
      - 1.0
    * - recovery 1 ms after blanking (uV at the input)
-     - 34.5
-     - 32.3
-     - 90.3
+     - 16.4
+     - 11.1
+     - 35.0
      - 100
+   * - output excursion after the pulse (mV)
+     - 16.4
+     - 9.6
+     - 27.6
+     - 200
    * - pad leakage at 70 C, with the pad cell (pA)
-     - 223
-     - 395
-     - 1801
+     - 226
+     - 396
+     - 1249
      - 200
    * - power (uW)
-     - 18.3
+     - 20.4
      -
      -
      - 22
 
 The recovery figure is divided by the lowest allowed gain (42.2), so it is
-pessimistic by about 1 dB. "No value" marks the trim search on the ss process,
-which finds no DC operating point (see the note on convergence).
+pessimistic by about 1 dB. The trim code is found at 1.2 V and 27 C on each
+corner's process and passives, and the corner after trim is measured at the
+corner's own supply and temperature.
 
-Over ten mismatch samples at tt, supply rejection is 40.71 to 40.73 dB and
-recovery 22.7 to 52.7 uV. Of twenty trim samples, twelve completed: the
-untrimmed corner spread from 89.9 to 97.4 Hz at code 10, and after trim every
-completed sample lay between 96.8 and 99.3 Hz with codes 10 to 13. The other
-eight found no operating point.
+Over ten mismatch samples at tt, supply rejection is 49.75 to 49.87 dB.
+Recovery reads 1.2 to 33.1 uV over ten samples at tt and 14.3 to 51.0 uV
+over ten at ff_hot, each at its own trimmed code. Over twenty trim samples at
+tt the untrimmed corner spreads from 89.1 to 96.9 Hz at code 10, and after
+trim every sample lies between 96.4 and 99.1 Hz with codes 10 to 13.
+
+Pad leakage misses its limit at every corner: the kit's analog pad cell
+alone leaks about 216 pA at tt and 70 C, and the guard that the plan puts
+between the pad and the electrode is not built yet. The row stands in the
+pending list.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of

@@ -4,9 +4,18 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn, and the
 faults below were found by working concrete cases through it. A second review
 of the plan added cases R2-1 to R2-5, and simulation of the first cut added
-S-1 to S-5. Each line names the run that shows it closed, or states why it is
-still open. Figures come from ``signoff run signoff/shoal_front.toml`` on the
-schematic (no layout is drawn yet), in the run that the datasheet quotes.
+S-1 to S-5. The review of the first channel (Design review of the plan,
+second round) added DR-7 to DR-16, and its issue added the repairs I-5 to
+I-7; the layout and the crossings added S-6 to S-8. Each line names the run
+that shows it closed, or states why it is still open.
+
+Unless a line says otherwise, figures come from ``signoff run
+signoff/shoal_front.toml -j 4`` on commit 41eb094 (the run that the README
+and the datasheet quote), in which ota, fb_gm and cap_array are simulated
+from their extracted netlists (Magic, with their wiring capacitance) and
+every other block from its schematic. Signoff labels such rows "met on the
+schematic", since the core is not extracted whole. Earlier figures in a line
+name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -33,25 +42,27 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
      - High
      - Offset sigma 0.86 mV at code 10 (30 samples), and every gate on X is
        thick oxide, so the current into X is below 0.1 pA (S-1).
-     - ``recovery`` bench at the trimmed code, ten samples at ff_hot (70 C):
-       0.1 to 59.5 uV (doc/notes/recovery_step.rst). ``leak`` bench: OUTP
-       minus X is 0.61 mV at ff_hot and 70 C.
+     - ``recovery`` bench at the trimmed code, ten samples each at tt and at
+       ff_hot (70 C): 1.2 to 51.0 uV, worst in ff_hot sample 5
+       (doc/notes/recovery_step.rst). ``leak`` bench: OUTP minus X is
+       0.82 mV at tt and 0.72 mV at ff_hot, 70 C. Closed.
    * - DR-3
      - The trim range missed a part 36 % slow.
      - High
      - The divider gives (0.71 + 0.0285 code) times nominal with a fixed part
        of 25 units, and the transconductor is centred on code 10 (R2-3).
-     - ``trim`` bench: 67.0, 110.1 and 151.9 Hz at codes 0, 16 and 31 at tt
-       (76.8, 126.0 and 173.5 Hz at ff_hot). Codes 11, 17 and 7 at tt,
-       ss_cold and ff_hot, and 11 to 13 in 20 samples at tt. Closed.
+     - ``trim`` bench: 66.6, 109.3 and 150.6 Hz at codes 0, 16 and 31 at tt
+       (58.5 to 132.6 Hz at ss_cold, 76.3 to 172 Hz at ff_hot). Codes 12, 17
+       and 7 at tt, ss_cold and ff_hot, and 10 to 13 in 20 samples at tt,
+       after trim 93.9 to 106.0 Hz. Closed.
    * - DR-4
      - A 7 Hz REF filter cannot be built, and without it supply rejection
        failed at 38.9 dB.
      - High
      - REF from a cascoded PMOS mirror of IBIAS into rppd to VSS. The
        ss_cold operating point with the thick-oxide pair is in S-1.
-     - ``psrr`` bench: 40.1 to 40.9 dB over the corners, met with little
-       margin (S-3). One-off operating-point runs at ss_cold with the inputs
+     - ``psrr`` bench: 48.0 to 56.2 dB over the corners (DR-7, S-6), 49.8
+       to 49.9 dB in ten samples at tt. One-off operating-point runs at ss_cold with the inputs
        at REF (0.382 V there), outside CI: OTA tail 65 mV and input pair
        195 mV above saturation, NMOS output mirror 24 mV. The transconductor
        at code 31 with its inputs at 0.44 V keeps its tail 136 mV below VDD,
@@ -63,6 +74,7 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
      - Every afe and channel bench returns the pad source and the tissue node
        to REF. The noise bench adds 4kT/r_d across the electrode diodes.
      - ``noise`` bench lists the electrode's share: 1.68 uVrms at tt.
+       Closed.
    * - DR-6
      - The picoamp nodes were still settling when INIT ended.
      - Medium
@@ -96,8 +108,9 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
      - The recovery bench runs the trim search of its own corner or sample
        at 27 C and 1.2 V in the same ngspice run, then the transient at that
        code from the channel's DC solution (doc/notes/recovery_start.rst).
-     - ``recovery`` bench: 12.2 to 20.2 uV over the corners, pre-pulse drift
-       at most 2.6 uV. Closed.
+     - ``recovery`` bench: 11.1, 16.4 and 35.0 uV at ss_cold, tt and
+       ff_hot, pre-pulse drift at most 2.4 uV (row prepulse_drift, at most
+       10 uV). Closed.
    * - R2-5
      - The leak bench left out the pad cell that the budget counts.
      - Medium
@@ -115,24 +128,163 @@ schematic (no layout is drawn yet), in the run that the datasheet quotes.
      - REF noise reached the input through the electrode divider.
      - High
      - 1:1 REF sink and 400 um2 mirror devices.
-     - ``noise`` bench: 5.99 uVrms at tt, 6.35 uVrms at ff_hot. Open at
-       ff_hot.
+     - ``noise`` bench: closed by DR-8.
    * - S-3
      - The transconductor's gate-to-well capacitance couples the supply into
        X.
      - Medium
-     - None that kept the operating point. Wells that follow each gate were
-       tried and lost convergence.
-     - ``psrr`` bench: met with 0.1 dB of margin at ff_hot. Open.
+     - The transconductor senses OUTP against REF (DR-7).
+     - ``psrr`` bench: closed by DR-7.
    * - S-4
      - The kit's analog pad cell leaks 216 pA at tt and 70 C.
      - High
-     - None yet.
-     - ``leak`` bench: open, in the pending list.
+     - None yet; see DR-12.
+     - ``leak`` bench: open, in the pending list (DR-12).
    * - S-5
      - ngspice finds no DC operating point in some AC runs.
      - Medium
      - rshunt of 1 POhm, complete hints per corner, and in the trim search
        a continuation through the FAST boost (doc/notes/convergence.rst).
      - ``trim`` and ``recovery`` benches converge at every corner and in
-       every sample. Closed.
+       every sample. Closed; see also DR-15 and S-8.
+   * - DR-7
+     - The transconductor's gate on X coupled about 0.18 pF of supply into X:
+       supply rejection 40.07 dB at ff_hot.
+     - High
+     - fb_gm senses OUTP against REF and drives X, so no gate sits on X
+       (doc/notes/fbgm_supply_coupling.rst). The S_rst dummy on X, thick
+       oxide since DR-11, has its gate on RST_B at VDD and gives back about
+       12 dB of the rejection won; the row keeps 2 dB over 46 at ff_hot.
+     - ``psrr`` bench: 49.8, 56.2 and 48.0 dB at tt, ss_cold and ff_hot,
+       49.75 to 49.87 dB in ten samples, against 46 dB on the schematic.
+       Closed. The planted fault fbgm_reference_on_x (the reference input
+       wired back to X) reads 37 to 38 dB and fails the row.
+   * - DR-8
+     - Noise 5.99 uVrms at tt and 6.35 at ff_hot.
+     - High
+     - REF is filtered after it is made (antiparallel subthreshold PMOS into
+       20 pF) and buffered; the OTA runs its output branches at the tail's
+       half (B = 1) with smaller input devices, and its tail mirror at 1:6
+       from a 400 um2 diode instead of 1:33 (doc/notes/ref_noise.rst,
+       doc/notes/ota_noise.rst). No mirror gate is filtered, so DR-9 needs
+       only the reference filter's bypass. The noise bench prints the
+       grouped table.
+     - ``noise`` bench: 4.30, 3.98 and 4.87 uVrms at tt, ss_cold and ff_hot,
+       against 5.0 on the schematic. Closed. At tt the groups are OTA NMOS
+       mirrors 2.24, transconductor 2.11, OTA pair 1.99, electrode 1.68,
+       OTA PMOS mirror 1.36 uV (``signoff sim ... noise --corner tt`` on
+       commit 5d7423b, whose merged OTA devices carry the schematic's names).
+       The 4.5 uV stretch row is missed at ff_hot.
+   * - DR-9
+     - Filtered mirror gates would hold REF off for about 8 ms after
+       power-up.
+     - High
+     - FAST, which is high while RST_N is low and for 32 clocks after,
+       closes a thick-oxide switch across the reference filter; the step on the filtered node when FAST falls is a
+       row of the project's own (fast_step, at most 1 mV).
+     - ``startup`` bench: settling 0.040, 0.081 and 0.027 ms at tt, ss_cold
+       and ff_hot; step 0.028, 0.013 and 0.046 mV. Closed.
+   * - DR-10
+     - The held plate leaked about 155 pA at 70 C, and the bench electrode's
+       diodes scaled with temperature.
+     - High
+     - Thick-oxide S_ser with a thick-oxide dummy; the bench electrode keeps
+       XTI and EG at zero (doc/notes/held_plate_leakage.rst).
+     - One-off operating point of blank_sw (schematic): TOP takes at most
+       1.81 pA at ff_hot against 17 pA. ``recovery`` bench: 35.0 uV at
+       ff_hot. Closed.
+   * - DR-11
+     - A thin-oxide dummy of S_rst on X would tunnel about 1.7 pA into X.
+     - High
+     - S_rst and its dummies are sg13_hv_nmos. S_rst is 60/0.45 um: 26 kOhm
+       at ss_cold, not below 2 kOhm as the plan asks, because the margin
+       depends less on it than the plan assumed
+       (doc/notes/reset_switch_thick_oxide.rst).
+     - ``stab`` bench, reset mode: 53.4, 56.8 and 51.2 deg at tt, ss_cold
+       and ff_hot, against 45. Closed, with the deviation from the plan's
+       2 kOhm written down.
+   * - DR-12
+     - The kit's pad cell leaks more than the whole 200 pA budget.
+     - High
+     - Not built yet: the guard follower of the plan comes with the next
+       issue.
+     - ``leak`` bench: 225.8, 396.4 and 1249.4 pA at tt, ss_cold and ff_hot
+       (70 C). Open, in the pending list.
+   * - DR-13
+     - The OTA offset is about ten times the plan's figure.
+     - Medium
+     - The recovery budget carries it, and the mismatch run of recovery is
+       made at tt and at ff_hot.
+     - ``recovery`` bench, ten samples each at tt and ff_hot: at most
+       51.0 uV against 100. Closed.
+   * - DR-14
+     - REF carries the transconductor's well coupling.
+     - Minor
+     - The psrr bench prints REF's own ripple at 5 kHz.
+     - ``psrr`` bench: -50.6, -52.0 and -48.8 dB at tt, ss_cold and ff_hot
+       (see S-6 for ss_cold). Closed.
+   * - DR-15
+     - The trim search found no operating point on the slow process and in
+       8 of 20 samples.
+     - High
+     - The search reaches each code through the FAST boost and a DC sweep
+       of it, under a temporary shunt where needed
+       (doc/notes/convergence.rst).
+     - ``trim`` bench: every corner and all 20 samples give a code (7 to 17)
+       and a corner (93.9 to 106.0 Hz). Closed.
+   * - DR-16
+     - The pad was still settling when the recovery pulse came.
+     - High
+     - The recovery bench starts from the channel's DC solution at the
+       trimmed code (doc/notes/recovery_start.rst); row prepulse_drift of
+       the project's own, at most 10 uV.
+     - ``recovery`` bench: pre-pulse drift 1.7, 0.8 and 2.4 uV at tt,
+       ss_cold and ff_hot. Closed.
+   * - I-5
+     - The gm/ID tables printed points below the peak that are no bias
+       points.
+     - Medium
+     - The lookup searches only above the peak and marks a gm/ID that the
+       device does not reach (doc/notes/gmid_unreachable.rst).
+     - ``make build`` and tests/test_gmid.py. Closed; the sizing comments
+       were read again and none rests on such a point.
+   * - I-6
+     - The channel with its sequencer at transistor level stood in the
+       pending list.
+     - Medium
+     - The plan's whole-channel bench is the gate-level netlist in Icarus
+       through d_cosim with the kit's buffers at transistor level
+       (doc/notes/sequencer_transistor_level.rst).
+     - Left the pending list. Closed.
+   * - I-7
+     - ``make test`` and CI stopped at pip's externally-managed-environment.
+     - Medium
+     - ``make setup`` makes the build's own virtual environment
+       (build/venv), first on PATH for everything that the Makefile and CI
+       start.
+     - ``.ci/run`` on a clean clone with an empty HOME. Closed.
+   * - S-6
+     - REF's buffer had 9 mV across its tail at 1.08 V, so REF carried
+       -24.3 dB of the supply ripple at ss_cold.
+     - Medium
+     - The buffer's pair is 400/2 um, deeper in weak inversion
+       (doc/notes/ref_buffer_headroom.rst).
+     - ``psrr`` bench: REF ripple -52.0 dB at ss_cold. Closed.
+   * - S-7
+     - With the extracted OTA, OUTP moved 4 to 9 mV with the solver's path.
+     - High
+     - The OTA's parallel fingers are merged before simulation, and the
+       merged devices take the schematic's names
+       (doc/notes/extracted_ota_fingers.rst).
+     - ``startup`` 0.081 ms at ss_cold, ``leak`` OUTP minus X at most
+       0.82 mV. Closed.
+   * - S-8
+     - Operating-point hints chosen by supply sent the slow process at
+       1.32 V into a wrong operating point, and the stab bench at ss_cold
+       fell back to a transient one.
+     - Medium
+     - One set of hints from ss_cold for every corner, checked by ``make
+       nodeset`` at every corner and crossing; 1000 Newton iterations per
+       operating point (doc/notes/convergence.rst).
+     - ``make -j4 crossings`` (doc/crossings.rst): every crossing converges
+       and meets its rows but pad leakage and the noise stretch. Closed.

@@ -15,7 +15,7 @@ resistor to ground.
                               dummies      |  ==CF==   |
                                            +--S_rst----+
                                            +--[fb_gm]--+   tail from [trim_div] <- TRIM[4:0]
- REF = 0.35 V, a mirrored current into rppd to VSS --> ota (+), electrode tissue node
+ REF = 0.35 V: a mirrored current into rppd, filtered and buffered --> ota (+), fb_gm (-), tissue node
  IBIAS --> [bias] --> ota, buffer, trim_div unit current (x100 while FAST), REF
  CLK, STIM, RST_N --> [blank_seq] --> SER, SER_B, RST, RST_B, FAST          SEL --> mux_tg
 ```
@@ -23,51 +23,74 @@ resistor to ground.
 C1 is 50 units and CF one unit of 400 fF of cap_cmim, so the gain is C1/CF. The
 OTA is a cascoded current-mirror OTA with an sg13_hv_pmos input pair in weak
 inversion, because thin-oxide gates on X tunnel tens of picoamps at 70 C. The
-high-pass corner is gm_f/(2 pi CF), with gm_f about 250 pS at code 10.
+high-pass corner is gm_f/(2 pi CF), with gm_f about 250 pS at code 10. The
+transconductor senses OUTP against REF and drives X, so that no gate sits on
+X.
 
 ## Results
 
-All figures come from `signoff run signoff/shoal_front.toml` on the schematic,
-with junction areas and estimated wire loads (no layout is drawn yet). The
-worst value over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
-(1.32 V, 70 C) is given, with mismatch rows over fixed-seed samples at tt. The
-whole-channel rows (function, startup, recovery, power) run every analog block
-at transistor level with the synthesised sequencer netlist in Icarus.
+The figures come from `signoff run signoff/shoal_front.toml -j 4` on commit
+41eb094. The drawn blocks ota, fb_gm and cap_array are simulated from their
+extracted netlists (Magic, wiring capacitance included; the OTA's parallel
+fingers merged), every other block from its schematic, so signoff labels the
+rows "met on the schematic": the core is not yet extracted whole. The worst
+value over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
+(1.32 V, 70 C) is given, with mismatch rows over fixed-seed samples. The
+whole-channel rows (function, startup, recovery, power) run every analog
+block at transistor level with the synthesised sequencer netlist in Icarus.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.03 dB | ss_cold | met |
-| input-referred noise, 100 Hz to 5 kHz | at most 6 uVrms | 6.35 uVrms | ff_hot | missed (5.99 at tt) |
-| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 40.07 dB | ff_hot | met |
-| supply rejection, 10 samples | at least 40 dB | 40.71 dB | tt | met |
-| phase margin, recording | at least 60 deg | 85.0 deg | ss_cold | met |
-| phase margin, reset | at least 45 deg | 51.3 deg | ss_cold | met |
-| high-pass corner after trim | 75 to 125 Hz | 99.2 Hz (tt), 93.8 Hz (ff_hot) | tt, ff_hot | ss_cold and 8 of 20 samples give no value |
-| trim code in range | 1 to 30 | 12 (tt), 7 (ff_hot) | tt, ff_hot | as above |
+| gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.07 dB | ss_cold | met |
+| input-referred noise, 100 Hz to 5 kHz | at most 6 uVrms | 4.87 uVrms | ff_hot | met |
+| noise, stretch | at most 4.5 uVrms | 4.87 uVrms | ff_hot | missed (4.30 at tt) |
+| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 47.97 dB | ff_hot | met |
+| supply rejection, 10 samples | at least 40 dB | 49.75 dB | tt | met |
+| supply rejection at 100 kHz, stretch | at least 30 dB | 35.02 dB | ff_hot | met |
+| phase margin, recording | at least 60 deg | 88.4 deg | ff_hot | met |
+| phase margin, reset | at least 45 deg | 51.2 deg | ff_hot | met |
+| high-pass corner after trim | 75 to 125 Hz | 93.9 Hz (ff_hot), 106.0 Hz (ss_cold) | all | met |
+| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.4 to 99.1 Hz | tt | met |
+| trim code found | 1 to 30 | 7 (ff_hot) to 17 (ss_cold) | all | met |
+| trim code found, 20 samples | 1 to 30 | 10 to 13 | tt | met |
 | model agreement | at most 10 % | | | model not built |
-| function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.27 to 33.83 dB | all | met |
-| start-up settling | at most 1 ms | 0.011 ms | ss_cold | met |
-| recovery 1 ms after blanking | at most 100 uV | 90.3 uV | ff_hot | met |
-| recovery, 10 samples | at most 100 uV | 52.7 uV | tt | met |
-| output excursion after the pulse | at most 200 mV | 11.3 mV | ff_hot | met |
-| pad leakage at 70 C, with the kit pad cell | at most 200 pA | 1801 pA | ff_hot | missed (pad cell) |
-| power at typical | at most 22 uW | 18.3 uW | tt | met |
+| function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.28 to 33.36 dB | all | met |
+| start-up settling | at most 1 ms | 0.081 ms | ss_cold | met |
+| recovery 1 ms after blanking | at most 100 uV | 35.0 uV | ff_hot | met |
+| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 51.0 uV | ff_hot | met |
+| output excursion after the pulse | at most 200 mV | 27.6 mV | ff_hot | met |
+| pad leakage at 70 C, with the kit pad cell | at most 200 pA | 1249 pA | ff_hot | missed (pad cell) |
+| power at typical | at most 22 uW | 20.4 uW | tt | met |
 | sequencer bench, failures | 0 | 0 | Icarus | met |
 | sequencer reset, unknown outputs | 0 | 0 | Icarus | met |
 | sequencer setup / hold slack | at least 0 ns | 9997.9 / 0.098 ns | flow | met |
 | sequencer routing violations | 0 | 0 | flow | met |
+| step on the filtered reference when FAST falls (own row) | at most 1 mV | 0.046 mV | ff_hot | met |
+| pre-pulse drift of the recovery baseline (own row) | at most 10 uV | 2.4 uV | ff_hot | met |
+
+The drawn blocks have their own configurations: `signoff/cap_array.toml`
+(ratio of C1 to CF), `signoff/fb_gm.toml` (gm_f) and `signoff/ota.toml` (DC
+gain of at least 60 dB), each with DRC, LVS and extraction of its layout.
+The crossings of the specification's ranges (slow and cold at high supply,
+fast and hot at low supply, passives against devices) are in
+`doc/crossings.rst`.
 
 Every row that is not met, and every part of the specification that is not
 built yet, stands in `signoff/pending` with its figure and reason.
-`doc/datasheet.rst` gives every corner, `doc/design_review.rst` lists the faults found in the plan and in simulation,
-and `doc/notes/` holds a short note on each design failure.
+`doc/datasheet.rst` gives every corner, `doc/design_review.rst` lists the
+faults found in the plan, in simulation and in layout, and `doc/notes/` holds
+a short note on each design failure.
 
 ## Set-up
 
 The project needs the tools of this machine: ngspice 45 with XSPICE and its
 Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD-flow-scripts in
-`$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with
-NumPy, and `signoff`, the sign-off command. Only a run whose last line is
+`$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, KLayout (for the
+kit's PCells), Python 3 with its venv module, and `signoff`, the sign-off
+command, which also runs the DRC, LVS and extraction of the drawn blocks.
+`make setup` makes the build's own virtual environment in `build/venv` with
+the packages of `requirements.txt` (NumPy, pytest, gdstk, Matplotlib), and
+the Makefile and CI put it first on PATH. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is in the pending list.
 
@@ -88,8 +111,10 @@ make test   # builds from source and runs the tests
 | cells | one SPICE subcircuit per leaf block, and the composites preamp, afe and shoal_front |
 | rtl | the sequencer in SystemVerilog |
 | benches | ngspice decks of the sign-off rows, and the d_cosim wrapper of the sequencer |
-| scripts | gm/ID tables, synthesis and conversion of the sequencer, the trim search and the corner extractor |
+| scripts | gm/ID tables, synthesis and conversion of the sequencer, the trim and recovery searches, the operating-point hints, the drawn blocks' benches and the merging of extracted fingers |
+| layout | the gdstk script that draws ota, fb_gm and cap_array from the kit's PCells |
 | flow | the stock OpenROAD flow on the sequencer |
 | tests | pytest tests, Icarus benches of the sequencer, and their inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review and the notes on design failures |
+| doc | the datasheet, the design review, the crossings, the notes on design failures and the layout plots |
+| mk | Makefile parts: layout, crossings |
