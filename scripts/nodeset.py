@@ -121,23 +121,44 @@ def operating_point(corner, hints, work, startup=False):
     if "Transient op" in log or run.returncode != 0 or not raw.is_file():
         return None
     voltages = read_raw(raw)
+    # Only nets that the schematic has as well, so that the hints serve a run of either view
+    # (an extracted block adds nets such as its untied substrate).
     blocks = block_paths()
-    return {name: value for name, value in voltages.items()
-            if name[2:-1] in TOP_NODES or name[2:-1].rpartition(".")[0] in blocks}
+    nets = {cell: schematic_nets(cell) for cell in set(blocks.values())}
+    kept = {}
+    for name, value in voltages.items():
+        parent, _, net = name[2:-1].rpartition(".")
+        if name[2:-1] in TOP_NODES or (parent in blocks and net in nets[blocks[parent]]):
+            kept[name] = value
+    return kept
 
 
 def block_paths(top="afe", path="xdut"):
-    """Instance paths of the project's own cells under the fixture's afe.
+    """Instance paths of the project's own cells under the fixture's afe, with their cells.
 
     Nodes inside the kit's devices (a cap_cmim's inner node, say) do not exist in an extracted
     netlist, so hints stop at the nets of the project's cells.
     """
-    paths = {path}
+    paths = {path: top}
     for line in (ROOT / "cells" / f"{top}.sp").read_text().splitlines():
         words = line.split()
         if words and words[0].upper().startswith("X") and words[-1] in CELLS:
-            paths |= block_paths(words[-1], f"{path}.{words[0].lower()}")
+            paths.update(block_paths(words[-1], f"{path}.{words[0].lower()}"))
     return paths
+
+
+def schematic_nets(cell, folder=ROOT / "cells"):
+    """The nets of a cell's schematic: its ports and every device terminal, in lower case."""
+    nets = set()
+    for line in (folder / f"{cell}.sp").read_text().splitlines():
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            nets.update(words[2:])
+        elif words[0][0] in "xmrcdv":
+            nets.update(words[1:-1])
+    return nets
 
 
 def committed_hints(path):
