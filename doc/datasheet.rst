@@ -7,8 +7,8 @@ You trim the high-pass corner with TRIM[4:0] once in production, and the
 sequencer blanks the input around each stimulation pulse without a clock
 edge being needed to start blanking.
 
-Every figure below comes from ``signoff run signoff/shoal_front.toml -j 4``
-on commit 41eb094, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+Every figure below comes from ``signoff run signoff/shoal_front.toml -j 8``
+on commit 5727e77, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 resistors and capacitors at their worst-case edge) and ff_hot (1.32 V, 70 C,
 best-case edge). The OTA, the feedback transconductor and the capacitor array
 are simulated from their extracted layouts, every other block from its
@@ -155,7 +155,7 @@ Performance
      - 101.2
      -
    * - trim code found / corner after trim (Hz)
-     - 12 / 98.9
+     - 11 / 96.5
      - 17 / 106.0
      - 7 / 93.9
      - 1 to 30 / 75 to 125
@@ -170,9 +170,9 @@ Performance
      - 0.027
      - 1.0
    * - recovery 1 ms after blanking (uV at the input)
-     - 16.4
-     - 11.1
-     - 35.0
+     - 16.3
+     - 11.2
+     - 34.9
      - 100
    * - output excursion after the pulse (mV)
      - 16.4
@@ -196,7 +196,7 @@ corner's process and passives, and the corner after trim is measured at the
 corner's own supply and temperature.
 
 Over ten mismatch samples at tt, supply rejection is 49.75 to 49.87 dB.
-Recovery reads 1.2 to 33.1 uV over ten samples at tt and 14.3 to 51.0 uV
+Recovery reads 1.2 to 33.1 uV over ten samples at tt and 14.0 to 51.3 uV
 over ten at ff_hot, each at its own trimmed code. Over twenty trim samples at
 tt the untrimmed corner spreads from 89.1 to 96.9 Hz at code 10, and after
 trim every sample lies between 96.4 and 99.1 Hz with codes 10 to 13.

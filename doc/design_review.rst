@@ -10,12 +10,13 @@ I-7; the layout and the crossings added S-6 to S-8. Each line names the run
 that shows it closed, or states why it is still open.
 
 Unless a line says otherwise, figures come from ``signoff run
-signoff/shoal_front.toml -j 4`` on commit 41eb094 (the run that the README
+signoff/shoal_front.toml -j 8`` on commit 5727e77 (the run that the README
 and the datasheet quote), in which ota, fb_gm and cap_array are simulated
 from their extracted netlists (Magic, with their wiring capacitance) and
 every other block from its schematic. Signoff labels such rows "met on the
 schematic", since the core is not extracted whole. Earlier figures in a line
-name their own run.
+name their own run. The same rows with every block from its schematic, which
+must keep margin for the extracted core, are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,7 @@ name their own run.
      - Offset sigma 0.86 mV at code 10 (30 samples), and every gate on X is
        thick oxide, so the current into X is below 0.1 pA (S-1).
      - ``recovery`` bench at the trimmed code, ten samples each at tt and at
-       ff_hot (70 C): 1.2 to 51.0 uV, worst in ff_hot sample 5
+       ff_hot (70 C): 1.2 to 51.3 uV, worst in ff_hot sample 5
        (doc/notes/recovery_step.rst). ``leak`` bench: OUTP minus X is
        0.82 mV at tt and 0.72 mV at ff_hot, 70 C. Closed.
    * - DR-3
@@ -52,7 +53,7 @@ name their own run.
      - The divider gives (0.71 + 0.0285 code) times nominal with a fixed part
        of 25 units, and the transconductor is centred on code 10 (R2-3).
      - ``trim`` bench: 66.6, 109.3 and 150.6 Hz at codes 0, 16 and 31 at tt
-       (58.5 to 132.6 Hz at ss_cold, 76.3 to 172 Hz at ff_hot). Codes 12, 17
+       (58.5 to 132.6 Hz at ss_cold, 76.3 to 172 Hz at ff_hot). Codes 11, 17
        and 7 at tt, ss_cold and ff_hot, and 10 to 13 in 20 samples at tt,
        after trim 93.9 to 106.0 Hz. Closed.
    * - DR-4
@@ -108,7 +109,7 @@ name their own run.
      - The recovery bench runs the trim search of its own corner or sample
        at 27 C and 1.2 V in the same ngspice run, then the transient at that
        code from the channel's DC solution (doc/notes/recovery_start.rst).
-     - ``recovery`` bench: 11.1, 16.4 and 35.0 uV at ss_cold, tt and
+     - ``recovery`` bench: 11.2, 16.3 and 34.9 uV at ss_cold, tt and
        ff_hot, pre-pulse drift at most 2.4 uV (row prepulse_drift, at most
        10 uV). Closed.
    * - R2-5
@@ -191,7 +192,7 @@ name their own run.
      - Thick-oxide S_ser with a thick-oxide dummy; the bench electrode keeps
        XTI and EG at zero (doc/notes/held_plate_leakage.rst).
      - One-off operating point of blank_sw (schematic): TOP takes at most
-       1.81 pA at ff_hot against 17 pA. ``recovery`` bench: 35.0 uV at
+       1.81 pA at ff_hot against 17 pA. ``recovery`` bench: 34.9 uV at
        ff_hot. Closed.
    * - DR-11
      - A thin-oxide dummy of S_rst on X would tunnel about 1.7 pA into X.
@@ -216,7 +217,7 @@ name their own run.
      - The recovery budget carries it, and the mismatch run of recovery is
        made at tt and at ff_hot.
      - ``recovery`` bench, ten samples each at tt and ff_hot: at most
-       51.0 uV against 100. Closed.
+       51.3 uV against 100. Closed.
    * - DR-14
      - REF carries the transconductor's well coupling.
      - Minor
@@ -238,7 +239,7 @@ name their own run.
      - The recovery bench starts from the channel's DC solution at the
        trimmed code (doc/notes/recovery_start.rst); row prepulse_drift of
        the project's own, at most 10 uV.
-     - ``recovery`` bench: pre-pulse drift 1.7, 0.8 and 2.4 uV at tt,
+     - ``recovery`` bench: pre-pulse drift 1.6, 0.8 and 2.4 uV at tt,
        ss_cold and ff_hot. Closed.
    * - I-5
      - The gm/ID tables printed points below the peak that are no bias

@@ -111,6 +111,23 @@ configuration now carry ``itl1=1000``, a count and not a time. After it the
 operating point but one: in reset with S_ser open (``reset_open``) at ss_cold,
 where TOP is held only by the switches' leakage and has no DC path.
 
+The crossings then showed that hints chosen by supply alone sent the slow
+process at 1.32 V into a wrong operating point (gain -3 dB, OUTP railed),
+because it started from the fast corner's set. Every corner converges from
+the slow and cold corner's solution, so ``make nodeset`` now writes that one
+set and checks that each corner of the specification and of the crossings
+converges from it. It keeps only nets that the schematic has as well: the
+extracted blocks add nets such as an untied substrate, whose hints stopped
+the trim search with a .nodeset syntax error when the blocks were simulated
+from their schematics (``signoff sim ... --schematic``).
+
+The new set moved the trim search's result at tt from code 12 (98.9 Hz) to
+code 11 (96.5 Hz): code 12's ratio read 0.7124 from the old hints and 0.7102
+from the new, on either side of the target 0.7106, and the search takes the
+highest code whose ratio is not below the target. The 0.3 % is the reference
+filter's ill-conditioning named above, and both results lie well inside 75
+to 125 Hz.
+
 Status
 ------
 

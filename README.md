@@ -29,44 +29,51 @@ X.
 
 ## Results
 
-The figures come from `signoff run signoff/shoal_front.toml -j 4` on commit
-41eb094. The drawn blocks ota, fb_gm and cap_array are simulated from their
-extracted netlists (Magic, wiring capacitance included; the OTA's parallel
-fingers merged), every other block from its schematic, so signoff labels the
-rows "met on the schematic": the core is not yet extracted whole. The worst
+The column "Extracted core" comes from `signoff run
+signoff/shoal_front.toml -j 8` on commit 5727e77. There the drawn blocks
+ota, fb_gm and cap_array are simulated from their extracted netlists (Magic,
+wiring capacitance included; the OTA's parallel fingers merged) and every
+other block from its schematic, so signoff labels the rows "met on the
+schematic": the core is not yet extracted whole. The column "Schematic"
+comes from `signoff sim signoff/shoal_front.toml ac noise psrr stab trim
+recovery --schematic -j 8` on commit 5727e77, with every block from
+its schematic. The schematic keeps margin for the extracted core: supply
+rejection at least 46 dB and noise at most 5.0 uVrms at every corner and
+sample (shoal-front architecture, section Budgets), and recovery at most
+70 uV at each corner. The rows marked "not run" were not simulated there. The worst
 value over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
 (1.32 V, 70 C) is given, with mismatch rows over fixed-seed samples. The
 whole-channel rows (function, startup, recovery, power) run every analog
 block at transistor level with the synthesised sequencer netlist in Icarus.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.07 dB | ss_cold | met |
-| input-referred noise, 100 Hz to 5 kHz | at most 6 uVrms | 4.87 uVrms | ff_hot | met |
-| noise, stretch | at most 4.5 uVrms | 4.87 uVrms | ff_hot | missed (4.30 at tt) |
-| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 47.97 dB | ff_hot | met |
-| supply rejection, 10 samples | at least 40 dB | 49.75 dB | tt | met |
-| supply rejection at 100 kHz, stretch | at least 30 dB | 35.02 dB | ff_hot | met |
-| phase margin, recording | at least 60 deg | 88.4 deg | ff_hot | met |
-| phase margin, reset | at least 45 deg | 51.2 deg | ff_hot | met |
-| high-pass corner after trim | 75 to 125 Hz | 93.9 Hz (ff_hot), 106.0 Hz (ss_cold) | all | met |
-| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.4 to 99.1 Hz | tt | met |
-| trim code found | 1 to 30 | 7 (ff_hot) to 17 (ss_cold) | all | met |
-| trim code found, 20 samples | 1 to 30 | 10 to 13 | tt | met |
-| model agreement | at most 10 % | | | model not built |
-| function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.28 to 33.36 dB | all | met |
-| start-up settling | at most 1 ms | 0.081 ms | ss_cold | met |
-| recovery 1 ms after blanking | at most 100 uV | 35.0 uV | ff_hot | met |
-| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 51.0 uV | ff_hot | met |
-| output excursion after the pulse | at most 200 mV | 27.6 mV | ff_hot | met |
-| pad leakage at 70 C, with the kit pad cell | at most 200 pA | 1249 pA | ff_hot | missed (pad cell) |
-| power at typical | at most 22 uW | 20.4 uW | tt | met |
-| sequencer bench, failures | 0 | 0 | Icarus | met |
-| sequencer reset, unknown outputs | 0 | 0 | Icarus | met |
-| sequencer setup / hold slack | at least 0 ns | 9997.9 / 0.098 ns | flow | met |
-| sequencer routing violations | 0 | 0 | flow | met |
-| step on the filtered reference when FAST falls (own row) | at most 1 mV | 0.046 mV | ff_hot | met |
-| pre-pulse drift of the recovery baseline (own row) | at most 10 uV | 2.4 uV | ff_hot | met |
+| Row | Limit | Extracted core | Where | Schematic | Status |
+|---|---|---|---|---|---|
+| gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.07 dB | ss_cold | 34.00 to 34.05 dB | met |
+| input-referred noise, 100 Hz to 5 kHz | at most 6 uVrms | 4.87 uVrms | ff_hot | 4.95 uVrms | met |
+| noise, stretch | at most 4.5 uVrms | 4.87 uVrms | ff_hot | 4.95 uVrms | missed (4.30 at tt) |
+| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 47.97 dB | ff_hot | 47.95 dB | met |
+| supply rejection, 10 samples | at least 40 dB | 49.75 dB | tt | 49.71 dB | met |
+| supply rejection at 100 kHz, stretch | at least 30 dB | 35.02 dB | ff_hot | 35.15 dB | met |
+| phase margin, recording | at least 60 deg | 88.4 deg | ff_hot | 88.3 deg | met |
+| phase margin, reset | at least 45 deg | 51.2 deg | ff_hot | 51.2 deg | met |
+| high-pass corner after trim | 75 to 125 Hz | 93.9 (ff_hot) to 106.0 Hz (ss_cold) | all | 94.0 to 106.6 Hz | met |
+| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.4 to 99.1 Hz | tt | 96.4 to 99.1 Hz | met |
+| trim code found | 1 to 30 | 7 (ff_hot) to 17 (ss_cold) | all | 7 to 17 | met |
+| trim code found, 20 samples | 1 to 30 | 10 to 13 | tt | 11 to 13 | met |
+| model agreement | at most 10 % | | | | model not built |
+| function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.28 to 33.36 dB | all | not run | met |
+| start-up settling | at most 1 ms | 0.081 ms | ss_cold | not run | met |
+| recovery 1 ms after blanking | at most 100 uV | 34.9 uV | ff_hot | 27.9 uV | met |
+| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 51.3 uV | ff_hot | 66.9 uV | met |
+| output excursion after the pulse | at most 200 mV | 27.6 mV | ff_hot | 29.7 mV | met |
+| pad leakage at 70 C, with the kit pad cell | at most 200 pA | 1249 pA | ff_hot | not run | missed (pad cell) |
+| power at typical | at most 22 uW | 20.4 uW | tt | not run | met |
+| sequencer bench, failures | 0 | 0 | Icarus | | met |
+| sequencer reset, unknown outputs | 0 | 0 | Icarus | | met |
+| sequencer setup / hold slack | at least 0 ns | 9997.9 / 0.098 ns | flow | | met |
+| sequencer routing violations | 0 | 0 | flow | | met |
+| step on the filtered reference when FAST falls (own row) | at most 1 mV | 0.046 mV | ff_hot | not run | met |
+| pre-pulse drift of the recovery baseline (own row) | at most 10 uV | 2.4 uV | ff_hot | 2.3 uV | met |
 
 The drawn blocks have their own configurations: `signoff/cap_array.toml`
 (ratio of C1 to CF), `signoff/fb_gm.toml` (gm_f) and `signoff/ota.toml` (DC
