@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import (TRIM_VDD, Bench, MonotonicityError, Ngspice, SimulationError,  # noqa: E402
-                  environment, hint_lines, read_hints, search, state_lines)
+                  command_context, hint_lines, read_hints, search, state_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "recovery.sp"
@@ -83,13 +83,7 @@ def witness(spice):
 
 
 def main():
-    env = environment()
-    vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-    workdir = Path(env["SIGNOFF_DIR"])
-
-    def log(message):
-        print(f"recovery: {message}", file=sys.stderr, flush=True)
-
+    env, vdd, temp, workdir, log = command_context("recovery")
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     spice = None
     try:

@@ -436,14 +436,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def command_context(name):
+    """The signoff environment of a command bench, its corner, run folder and a logger to stderr."""
     env = environment()
-    vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-    workdir = Path(env["SIGNOFF_DIR"])
 
     def log(message):
-        print(f"trim: {message}", file=sys.stderr, flush=True)
+        print(f"{name}: {message}", file=sys.stderr, flush=True)
 
+    return env, float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), Path(env["SIGNOFF_DIR"]), log
+
+
+def main():
+    env, vdd, temp, workdir, log = command_context("trim")
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, search at {TRIM_VDD:g} V and {TRIM_TEMP:g} C, "
         f"target ratio {TARGET_RATIO:.4f}")
     spice = None

@@ -124,9 +124,10 @@ from their schematics (``signoff sim ... --schematic``).
 The new set moved the trim search's result at tt from code 12 (98.9 Hz) to
 code 11 (96.5 Hz): code 12's ratio read 0.7124 from the old hints and 0.7102
 from the new, on either side of the target 0.7106, and the search takes the
-highest code whose ratio is not below the target. The 0.3 % is the reference
-filter's ill-conditioning named above, and both results lie well inside 75
-to 125 Hz.
+highest code whose ratio is not below the target. The recovery bench's own
+search, in the whole channel's deck, still reads 0.7124 at code 12 and runs
+tt at code 12. The 0.3 % is the reference filter's ill-conditioning named
+above, and both results lie well inside 75 to 125 Hz.
 
 Status
 ------

@@ -47,3 +47,21 @@ tail's coupling into X. The tail mirror runs at 1:6 from 1 uA into a 400 um2
 diode instead of 1:33 from 0.24 uA. The load grew to 10 pF to keep the
 reset-mode margin above 51 deg. The ``noise`` bench reads 4.36, 4.05 and 4.96
 uVrms at tt, ss_cold and ff_hot on the schematic.
+
+Margin at ff_hot
+----------------
+
+With every block from its schematic (``signoff sim signoff/shoal_front.toml
+... noise --schematic`` on commit 5727e77) the ``noise`` bench reads 4.95
+uVrms at ff_hot, 1 % under the 5.0 uVrms that the schematic must keep, and
+the extracted core reads 4.87 uVrms there (sign-off run of the same commit).
+The ranked table puts the rise from tt to ff_hot in the same four groups: OTA
+NMOS mirrors 2.27 to 2.60 uV, transconductor 2.13 to 2.52 uV, input pair 2.01
+to 2.22 uV and PMOS mirror 1.39 to 1.62 uV, with the electrode at 1.68 to
+1.79 uV. These are the weak-inversion sources whose noise current is 2qI
+while the pair's gm, I/(n UT), falls with the temperature, and the
+transconductor's, which also grows with its larger gm_f at ff_hot (the
+untrimmed corner is 101 Hz there against 94 Hz at tt at code 10). No single
+device carries the margin: the largest, the transconductor's output mirror
+device, reads 1.74 uV. The stretch row of 4.5 uVrms is missed at ff_hot and
+stays printed.
