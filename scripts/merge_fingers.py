@@ -33,6 +33,12 @@ def parse_device(line):
     return words[0], *words[1:6], parameters
 
 
+def is_device(line):
+    """A subcircuit instance with four nets and a model, as the kit's MOS devices are written."""
+    words = line.split()
+    return line.upper().startswith("X") and len(words) >= 6 and not any("=" in word for word in words[1:6])
+
+
 def merge(lines):
     """The lines with identical parallel MOS fingers merged, in order of first appearance.
 
@@ -42,8 +48,7 @@ def merge(lines):
     """
     groups, order, others = {}, [], []
     for line in lines:
-        words = line.split()
-        if not line.upper().startswith("X") or len(words) < 6 or any("=" in word for word in words[1:6]):
+        if not is_device(line):
             others.append(line)
             continue
         name, drain, gate, source, bulk, model, parameters = parse_device(line)
@@ -87,8 +92,7 @@ def schematic_names(lines):
     """Schematic device names by device_key; parallel devices A, B, C give their common stem."""
     found = {}
     for line in lines:
-        words = line.split()
-        if not line.upper().startswith("X") or len(words) < 6 or any("=" in word for word in words[1:6]):
+        if not is_device(line):
             continue
         name, drain, gate, source, bulk, model, parameters = parse_device(line)
         if "l" in parameters:
@@ -107,8 +111,7 @@ def rename(lines, schematic):
     names = schematic_names(schematic)
     used, result = set(), []
     for line in lines:
-        words = line.split()
-        if line.upper().startswith("X") and len(words) >= 6 and not any("=" in word for word in words[1:6]):
+        if is_device(line):
             name, drain, gate, source, bulk, model, parameters = parse_device(line)
             wanted = names.get(device_key(drain, gate, source, bulk, model, parameters), name) if "l" in parameters else name
             candidate, count = wanted, 1
@@ -116,7 +119,7 @@ def rename(lines, schematic):
                 count += 1
                 candidate = f"{wanted}_{count}"
             used.add(candidate.lower())
-            line = " ".join([candidate] + words[1:])
+            line = " ".join([candidate] + line.split()[1:])
         result.append(line)
     return result
 
