@@ -91,9 +91,9 @@ class Ngspice:
     FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.I)
     FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-    def __init__(self, deck, workdir):
+    def __init__(self, deck, workdir, transcript="trim_ngspice.log"):
         self.count = 0
-        self.transcript = open(Path(workdir) / "trim_ngspice.log", "w")
+        self.transcript = open(Path(workdir) / transcript, "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=workdir, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.run([])
