@@ -1,6 +1,6 @@
 * Whole-channel fixture
-* Supply ramp, bench bias current, a 100 kHz clock with 5 ns edges through 100 Ohm,
-* RST_N held low until trst, the 3 pF sampling capacitor and the electrode.
+* Supply ramp, IOVDD at 3.3 V, bench bias current, a 100 kHz clock with 5 ns edges through
+* 100 Ohm, RST_N held low until trst, the 3 pF sampling capacitor and the electrode.
 .param code=10 trst=50u
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -10,6 +10,7 @@
 
 VSUP vsup 0 PWL(0 0 20u {vdd})
 RSUP vsup vdd 1
+VIOVDD iovdd 0 DC 3.3
 * supply decoupling, as the macro's own well and wiring capacitance would give
 XDEC vdd 0 cap_cmim w=20u l=20u
 IBIAS 0 ibias DC 1u
@@ -25,6 +26,6 @@ ET2 t2 0 vdd 0 {b2}
 ET3 t3 0 vdd 0 {b3}
 ET4 t4 0 vdd 0 {b4}
 
-XDUT pad out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 shoal_front_gl
+XDUT pad out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 iovdd shoal_front_gl
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 XEL tis pad electrode

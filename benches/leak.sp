@@ -3,12 +3,10 @@ Pad leakage
 .include cells/afe.sp
 .include benches/afe_fixture.inc
 
-* kit analog pad cell between the electrode side and PAD
+* electrode side, swept about REF
 .param vpad=0
 * blanking is S_ser open and S_rst closed
 .param rst={1-ser}
-VIOVDD iovdd 0 DC 3.3
-XPADCELL 0 vdd 0 iovdd pad padres sg13g2_IOPadAnalog
 VPAD src ref DC {vpad}
 RPAD src pad 1k
 
@@ -49,6 +47,10 @@ reset
 op
 let outp_minus_x_mv = (v(xdut.outp) - v(xdut.xpre.x)) * 1e3
 echo "outp_minus_x_mv = $&outp_minus_x_mv"
+
+* follower offset, which the junction pair sees on top of the electrode's own
+let guard_offset_mv = (v(xdut.guard) - v(ref)) * 1e3
+echo "guard_offset_mv = $&guard_offset_mv"
 
 * current into X at the nominal 250 pS, an upper bound since the offset is included
 let ix_estimate_pa = abs(outp_minus_x_mv) * 1e-3 * 250e-12 * 1e12

@@ -8,12 +8,13 @@ Recovery after a stimulation pulse at the trimmed code
 
 .param trimming=1 reset_level=0 pad_offset=0 electrode_level=0.35 top_level=0.3
 IBIAS 0 ibias DC 1u
+VIOVDD iovdd 0 DC 3.3
 
 * analog instances outside .if and ahead of it
 * ngspice draws the mismatch of both branches of an .if in the order of the text, so an
 * instance inside a branch gets other draws in each setting.
 XBUS out 0 cap_cmim w=44.7u l=44.7u
-XAFE pad out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 afe
+XAFE pad out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 iovdd afe
 
 .if (trimming == 1)
 

@@ -14,13 +14,19 @@ ET1 t1 0 vdd 0 1
 ET3 t3 0 vdd 0 1
 
 * channel around the loop
-XBIAS ibias 0 ibota ibbuf iunit ref vdd 0 bias
+XBIAS ibias 0 ibota ibbuf iunit ibguard ref vdd 0 bias
 XESD pad in vdd 0 esd_in
 XBUF outp bufout ibbuf vdd 0 buffer
 XMUX bufout out vdd vdd 0 mux_tg
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 VSIG src ref DC 0
 RSIG src pad 50
+
+* pad guard and the pad cell that it drives, its input probed
+VIOVDD iovdd 0 DC 3.3
+VGIN refg ref DC 0 AC 0
+XGUARD pad guard refg ibguard vdd 0 pad_guard
+XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
 
 * preamp leaves
 XSW in top x outp ser ser_b rst rst_b vdd 0 blank_sw
@@ -89,5 +95,19 @@ if $pm_reset_open lt $pm_reset
 end
 echo "pm_record_deg = $&pm_record_deg"
 echo "pm_reset_deg = $&pm_reset_deg"
+
+* pad guard follower
+* Its output is its own inverting input, so its loop gain is GUARD over the input error.
+alter vinj acmag=0
+alter iinj acmag=0
+alter vgin acmag=1
+ac dec 20 10 100meg
+let guard_loop = v(guard) / (v(refg) - v(guard))
+let guard_db = db(guard_loop)
+let guard_ph = 180/pi*cph(guard_loop)
+meas ac fu_guard_hz when guard_db=0 fall=1
+meas ac guard_phcross find guard_ph at=fu_guard_hz
+let pm_guard_deg = 180 + guard_phcross
+echo "pm_guard_deg = $&pm_guard_deg"
 .endc
 .end

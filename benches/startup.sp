@@ -14,7 +14,7 @@ RSTIM stim_drv stim 100
 
 .control
 save @n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids]
-save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff)
+save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff) v(xdut.xafe.guard)
 tran 2u 12m 0 5u
 
 * final level and last excursion beyond 10 mV
@@ -26,6 +26,11 @@ if settle_ms lt 0
   let settle_ms = 0
 end
 echo "settle_ms = $&settle_ms"
+
+* GUARD within 10 mV of REF, from the start of the supply ramp
+let guard_outside = abs(v(xdut.xafe.guard) - v(ref)) gt 10m
+let guard_settle_ms = vecmax(time * guard_outside) * 1e3
+echo "guard_settle_ms = $&guard_settle_ms"
 
 * end of INIT and the tail node then
 let rst_mid = v(xdut.rst) - 0.5 * v(vdd)

@@ -1,9 +1,13 @@
 * Analog front end
-.subckt afe PAD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS
+.subckt afe PAD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS IOVDD
+
+* primary protection, the kit's pad cell on GUARD
+XGUARD PAD GUARD REF IBGUARD VDD VSS pad_guard
+XPADCELL VSS VDD VSS IOVDD GUARD PADRES sg13g2_IOPadAnalog
 
 XESD PAD IN VDD VSS esd_in
 XPRE IN REF OUTP SER SER_B RST RST_B IBOTA IUNIT T0 T1 T2 T3 T4 VDD VSS preamp
-XBIAS IBIAS FAST IBOTA IBBUF IUNIT REF VDD VSS bias
+XBIAS IBIAS FAST IBOTA IBBUF IUNIT IBGUARD REF VDD VSS bias
 XBUF OUTP BUFOUT IBBUF VDD VSS buffer
 XMUX BUFOUT OUT SEL VDD VSS mux_tg
 
@@ -14,5 +18,7 @@ XWBUF BUFOUT VSS cparasitic c=15f
 XWIBO IBOTA VSS cparasitic c=20f
 XWIBB IBBUF VSS cparasitic c=20f
 XWIU IUNIT VSS cparasitic c=20f
+XWIBG IBGUARD VSS cparasitic c=20f
+XWGRD GUARD VSS cparasitic c=30f
 
 .ends afe

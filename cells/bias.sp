@@ -1,5 +1,5 @@
 * Bias currents and reference
-.subckt bias IBIAS FAST IBOTA IBBUF IUNIT REF VDD VSS
+.subckt bias IBIAS FAST IBOTA IBBUF IUNIT IBGUARD REF VDD VSS
 
 * reference diode, 50 units of 1u/10u at 20 nA
 * XMN1 stacks a wide diode on top, so IBIAS itself is the first cascode gate and
@@ -29,6 +29,10 @@ XMO1 IBOTA IBIAS no0 VSS sg13_lv_nmos w=50u l=1u ng=1 as=17p ad=17p ps=100.68u p
 * buffer reference, 5 units (0.1 uA)
 XMF0 nf0 nb VSS VSS sg13_lv_nmos w=5u l=10u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMF1 IBBUF IBIAS nf0 VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* pad guard reference, 5 units (0.1 uA)
+XMG0 ng0 nb VSS VSS sg13_lv_nmos w=5u l=10u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMG1 IBGUARD IBIAS ng0 VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * trim unit, ten units in series (2 nA)
 XMU0 nu1 nb VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

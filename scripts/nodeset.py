@@ -16,7 +16,7 @@ LIMITS = ROOT / "signoff" / "shoal_front.limits.toml"
 CROSSINGS = ROOT / "signoff" / "crossings" / "crossings.toml"
 AFE_HINTS = ROOT / "benches" / "afe_nodeset.inc"
 STAB_HINTS = ROOT / "benches" / "stab_nodeset.inc"
-CELLS = ["esd_in", "blank_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer", "mux_tg",
+CELLS = ["pad_guard", "esd_in", "blank_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer", "mux_tg",
          "preamp", "afe"]
 TOP_NODES = {"ref", "pad", "ibias", "out"}
 PAD_NODES = {"v(pad)", "v(xdut.in)", "v(xdut.xpre.top)"}
@@ -51,6 +51,7 @@ def deck(corner, hints, startup=False):
     lines = ["Operating point for the hints"]
     lines += [f".lib {MODELS / name} {section}" for name, section in libraries(corner)]
     lines += [f".include {PDK / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+              f".include {PDK / 'libs.ref/sg13g2_io/spice/sg13g2_io.spi'}",
               f".option {options()}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".include {netlist}" for netlist in netlists()]
 

@@ -239,13 +239,14 @@ High-pass trim bench
 
 {state}
 IBIAS 0 ibias DC 1u
+VIOVDD iovdd 0 DC 3.3
 
 * pad source returned to REF
 VSIG src ref DC 0 AC 1
 RSIG src pad 50
 
 * recording: SER and RST_B at VDD, RST and SER_B at VSS, SEL at VDD
-XDUT pad out ref ibias vdd 0 0 vdd fast vdd t0 t1 t2 t3 t4 vdd 0 afe
+XDUT pad out ref ibias vdd 0 0 vdd fast vdd t0 t1 t2 t3 t4 vdd 0 iovdd afe
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 
 {hints}

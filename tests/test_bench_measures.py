@@ -216,6 +216,20 @@ def test_startup_missing_outp_fails(tmp_path):
     refuses(run, "settle_ms")
 
 
+# GUARD crosses 10 mV below REF 0.928 of the way from 20 us to tguard, read on a step of at most 5 us
+@pytest.mark.parametrize("tguard, expected", [("0.1m", 0.0942), ("2m", 1.857)])
+def test_startup_guard_settling(tguard, expected, tmp_path):
+    run = simulate("startup", stub("startup", tguard=tguard), tmp_path)
+    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
+    assert clean(run, "guard_settle_ms")["guard_settle_ms"] == pytest.approx(expected, abs=0.006)
+
+
+def test_startup_missing_guard_fails(tmp_path):
+    circuit = edited(stub("startup"), "VGUARD guard 0", "VGUARD grd 0")
+    run = simulate("startup", circuit, tmp_path)
+    refuses(run, "guard_settle_ms")
+
+
 # leak
 @pytest.mark.parametrize("params, record, blank", [
     ({"record_base": 3e-12, "record_slope": 200e-12, "blank_base": 1e-12, "blank_slope": -50e-12}, 33.0, 8.5),
@@ -228,12 +242,19 @@ def test_leak_worst_mode_and_offset(params, record, blank, tmp_path):
     assert figures["pad_blank_pa"] == pytest.approx(blank, rel=1e-4)
     assert figures["pad_leak_pa"] == pytest.approx(max(record, blank), rel=1e-4)
     assert figures["outp_minus_x_mv"] == pytest.approx(2.3, abs=1e-6)
+    assert figures["guard_offset_mv"] == pytest.approx(-4.4, abs=1e-6)
 
 
 def test_leak_missing_source_fails(tmp_path):
     circuit = edited(stub("leak"), "VPAD src ref", "VPADX src ref")
     run = simulate("leak", circuit, tmp_path)
     refuses(run, "pad_leak_pa")
+
+
+def test_leak_missing_guard_fails(tmp_path):
+    circuit = edited(stub("leak"), "VGUARD guard 0", "VGUARD grd 0")
+    run = simulate("leak", circuit, tmp_path)
+    refuses(run, "guard_offset_mv")
 
 
 # psrr
@@ -313,6 +334,37 @@ def test_stab_margins(gm_record, gm_reset, gm_open, tmp_path):
     assert figures["pm_deg_reset"] == pytest.approx(reset, abs=0.2)
     assert figures["pm_deg_reset_open"] == pytest.approx(reset_open, abs=0.2)
     assert figures["pm_reset_deg"] == pytest.approx(min(reset, reset_open), abs=0.2)
+
+
+def follower_margin(gm):
+    def loop(freq):
+        return gm * 1e6 / ((1 + 2j * np.pi * freq * 1e-6) * (1 + 2j * np.pi * freq * 1e-8))
+
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return 180 + np.degrees(np.angle(loop(low))), low
+
+
+def test_follower_reference_loop():
+    # 100 / (78.6 * 1.27) at 12.5 MHz, phase -89.27 - 38.17 deg
+    margin, crossing = follower_margin(100e-6)
+    assert margin == pytest.approx(52.56, abs=0.05)
+    assert crossing == pytest.approx(12.51e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("gm_guard", [100e-6, 20e-6])
+def test_stab_guard_margin(gm_guard, tmp_path):
+    figures = clean(simulate("stab", stub("stab", gm_guard=gm_guard), tmp_path), "pm_guard_deg", "fu_guard_hz")
+    margin, crossing = follower_margin(gm_guard)
+    assert figures["pm_guard_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["fu_guard_hz"] == pytest.approx(crossing, rel=0.01)
+
+
+def test_stab_dead_follower_fails(tmp_path):
+    run = simulate("stab", stub("stab", gm_guard="1n"), tmp_path)
+    refuses(run, "pm_guard_deg")
 
 
 def test_stab_missing_current_probe_fails(tmp_path):

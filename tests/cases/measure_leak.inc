@@ -1,7 +1,7 @@
 * leak stub
 * The pad current is linear in the pad offset, with its own base and slope for
 * recording (ser=1) and for blanking (ser=0). OUTP sits 2.3 mV above X only while
-* recording at zero offset.
+* recording at zero offset. GUARD sits 4.4 mV below REF.
 .param ser=1 vpad=0
 .param record_base=3p record_slope=200p blank_base=1p blank_slope=-50p
 VREF ref 0 DC 0.6
@@ -11,6 +11,7 @@ XDUT stub_afe
 
 .subckt stub_afe
 VOUTP outp 0 DC {0.6 + ser*2.3m + (1-ser)*40m + 0.1*vpad}
+VGUARD guard 0 DC 0.5956
 XPRE stub_pre
 .ends
 

@@ -10,3 +10,14 @@ IINJ 0 outa DC 0 AC 0
 R2 outp n 50k
 R3 n 0 20k
 C3 n 0 5p
+
+* follower of the pad guard: gain gm_guard times 1 MOhm, poles at 159 kHz and 15.9 MHz
+.param gm_guard=100u
+VREF ref 0 DC 0
+VGIN refg ref DC 0 AC 0
+GA ga 0 guard refg {gm_guard}
+RA ga 0 1meg
+CA ga 0 1p
+EB gb 0 ga 0 1
+RB gb guard 10k
+CB guard 0 1p

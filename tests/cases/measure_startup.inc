@@ -3,7 +3,8 @@
 * and one of second volts at 6 ms, each held for 0.2 ms and decaying linearly over
 * 0.3 ms, and an 8 mV ripple at 9 ms. RST falls at 55 us, 1.55 ms and 5.205 ms. FAST falls
 * at 0.35 ms, where the filtered reference steps by fstep and then ramps by 1 mV in 1 ms.
-.param first=0.1 second=15m fstep=0.4m
+* GUARD rises to 0.5 V with the supply and reaches 3 mV below REF at tguard.
+.param first=0.1 second=15m fstep=0.4m tguard=0.1m
 VDD vdd 0 PWL(0 0 20u 1.2)
 VREF ref 0 PWL(0 0 20u 0.6)
 XDUT vdd stub_top
@@ -18,6 +19,7 @@ XAFE vdd stub_afe
 VOUTP outp 0 PWL(0 0 20u 0.6 0.9m 0.6 1.0m {0.6+first} 1.2m {0.6+first} 1.5m 0.6
 + 5.9m 0.6 6.0m {0.6+second} 6.2m {0.6+second} 6.5m 0.6
 + 8.9m 0.6 9.0m 0.608 9.2m 0.608 9.3m 0.6)
+VGUARD guard 0 PWL(0 0 20u 0.5 {tguard} 0.597)
 XPRE vdd stub_pre
 XBIAS stub_bias
 .ends
