@@ -30,7 +30,7 @@ Pins
    * - PAD
      - in
      - REF +- 150 mV
-     - electrode, through the kit's analog pad cell
+     - electrode; the kit's analog pad cell reaches it through the pad guard
    * - REF
      - out
      - 0.35 V at tt
@@ -43,6 +43,10 @@ Pins
      - supply
      - 1.08 to 1.32 V
      - shared with the stimulator logic
+   * - IOVDD
+     - supply
+     - 3.3 V
+     - I/O supply of the pad ring, for the pad cell's clamps only
    * - IBIAS
      - in
      - 1 uA, about 0.33 V
@@ -179,13 +183,23 @@ Performance
      - 9.6
      - 27.6
      - 200
-   * - pad leakage at 70 C, with the pad cell (pA)
-     - 226
-     - 396
-     - 1249
+   * - pad leakage at 70 C, with the pad cell on the guard (pA)
+     - 2.36
+     - 2.57
+     - 3.32
      - 200
+   * - GUARD minus REF at 70 C (mV)
+     - -4.44
+     - -4.55
+     - -4.09
+     -
+   * - phase margin of the guard follower (deg)
+     - 88.1
+     - 88.5
+     - 88.2
+     - 60
    * - power (uW)
-     - 20.4
+     - 20.64
      -
      -
      - 22
@@ -201,10 +215,34 @@ over ten at ff_hot, each at its own trimmed code. Over twenty trim samples at
 tt the untrimmed corner spreads from 89.1 to 96.9 Hz at code 10, and after
 trim every sample lies between 96.4 and 99.1 Hz with codes 10 to 13.
 
-Pad leakage misses its limit at every corner: the kit's analog pad cell
-alone leaks about 216 pA at tt and 70 C, and the guard that the plan puts
-between the pad and the electrode is not built yet. The row stands in the
-pending list.
+The pad leakage, the guard rows and the power come from ``signoff sim
+signoff/shoal_front.toml BENCH --corner C -j 1`` on commit 67f4526, after the
+pad guard was added (BENCH is leak, stab or power). Rerun there, the gain at
+tt, the noise and supply rejection at tt and ff_hot and the recording
+margins move by at most 0.01 dB, 0.01 uVrms and 0.1 deg, and the reset
+margins read 53.7, 57.0 and 51.3 deg at tt, ss_cold and ff_hot. With the
+guard, recovery at ff_hot reads 32.3 uV and the excursion 27.4 mV (``signoff
+sim signoff/shoal_front.toml recovery --corner ff_hot --samples 0 -j 1`` on
+commit feeb622).
+
+Pad protection
+--------------
+
+The kit's analog pad cell (sg13g2_IOPadAnalog) is the primary protection. It
+leaks up to 1.3 nA at 70 C, so it is not placed on PAD. It sits on GUARD, a
+node inside the macro that a small follower holds at REF, and two
+anti-parallel P+/n-well junctions of 200 um2 each join PAD to GUARD. At DC
+the junctions see only the electrode's offset and the follower's, a few tens
+of millivolts, and the follower supplies the pad cell's current. The series
+resistor and clamps of esd_in protect the input switches behind PAD. You
+connect IOVDD to the 3.3 V supply of the pad ring.
+
+ESD robustness is not simulated. A positive zap on PAD is carried by the
+junction from PAD to GUARD and then by the pad cell's diode and clamps to
+IOVDD. A negative zap is carried from VSS by the pad cell's DCNDiode to
+GUARD and then by the junction from GUARD to PAD. The n-well of that second
+junction is PAD, and its junction to the substrate is not modelled by the
+kit, so its reverse current is not in the leakage figures.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of

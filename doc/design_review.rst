@@ -139,8 +139,8 @@ must keep margin for the extracted core, are in the README's results table.
    * - S-4
      - The kit's analog pad cell leaks 216 pA at tt and 70 C.
      - High
-     - None yet; see DR-12.
-     - ``leak`` bench: open, in the pending list (DR-12).
+     - The pad cell sits on GUARD (DR-12).
+     - ``leak`` bench: closed by DR-12.
    * - S-5
      - ngspice finds no DC operating point in some AC runs.
      - Medium
@@ -207,10 +207,17 @@ must keep margin for the extracted core, are in the README's results table.
    * - DR-12
      - The kit's pad cell leaks more than the whole 200 pA budget.
      - High
-     - Not built yet: the guard follower of the plan comes with the next
-       issue.
-     - ``leak`` bench: 225.8, 396.4 and 1249.4 pA at tt, ss_cold and ff_hot
-       (70 C). Open, in the pending list.
+     - The block pad_guard joins PAD to GUARD through two anti-parallel
+       P+/n-well junctions of 200 um2, and a follower with a 0.1 uA tail
+       from the bias block holds GUARD at REF. The pad cell sits on GUARD
+       inside afe, with IOVDD as a new port (note: Leakage of the kit's analog
+       pad cell).
+     - ``leak`` bench, ``signoff sim signoff/shoal_front.toml leak --corner
+       C -j 1`` on commit 67f4526: 2.36, 2.57 and 3.32 pA at tt, ss_cold and
+       ff_hot (70 C), GUARD 4.1 to 4.6 mV below REF. The follower keeps
+       88.1 deg of margin or more (``stab``), recovery at ff_hot reads
+       32.3 uV (commit feeb622) and power 20.64 uW at tt. Closed; was 225.8,
+       396.4 and 1249.3 pA.
    * - DR-13
      - The OTA offset is about ten times the plan's figure.
      - Medium

@@ -11,12 +11,13 @@ node that sets the signal is referred to ground or to REF, a current into a
 resistor to ground.
 
 ```
- PAD --[esd_in]-- IN --S_ser--+-- TOP ==C1== X --(-)[ota]-- OUTP --[buffer]--[mux_tg]-- OUT (bus, 3 pF)
-                              dummies      |  ==CF==   |
-                                           +--S_rst----+
-                                           +--[fb_gm]--+   tail from [trim_div] <- TRIM[4:0]
- REF = 0.35 V: a mirrored current into rppd, filtered and buffered --> ota (+), fb_gm (-), tissue node
- IBIAS --> [bias] --> ota, buffer, trim_div unit current (x100 while FAST), REF
+ PAD --[pad_guard]--[esd_in]-- IN --S_ser--+-- TOP ==C1== X --(-)[ota]-- OUTP --[buffer]--[mux_tg]-- OUT
+        |                                  dummies      |  ==CF==   |                          (bus, 3 pF)
+      GUARD, held at REF, with the kit's analog pad cell (IOVDD 3.3 V)
+                                                        +--S_rst----+
+                                                        +--[fb_gm]--+   tail from [trim_div] <- TRIM[4:0]
+ REF = 0.35 V: a mirrored current into rppd, filtered and buffered --> ota (+), fb_gm (-), tissue node, GUARD
+ IBIAS --> [bias] --> ota, buffer, pad_guard, trim_div unit current (x100 while FAST), REF
  CLK, STIM, RST_N --> [blank_seq] --> SER, SER_B, RST, RST_B, FAST          SEL --> mux_tg
 ```
 
@@ -25,7 +26,9 @@ OTA is a cascoded current-mirror OTA with an sg13_hv_pmos input pair in weak
 inversion, because thin-oxide gates on X tunnel tens of picoamps at 70 C. The
 high-pass corner is gm_f/(2 pi CF), with gm_f about 250 pS at code 10. The
 transconductor senses OUTP against REF and drives X, so that no gate sits on
-X.
+X. The kit's analog pad cell leaks up to 1.3 nA at 70 C, so it sits on GUARD,
+which a follower holds at REF, and reaches PAD only through two anti-parallel
+P+/n-well junctions that see tens of millivolts.
 
 ## Results
 
@@ -40,9 +43,12 @@ recovery --schematic -j 8` on commit 5727e77, with every block from
 its schematic. The schematic keeps margin for the extracted core: supply
 rejection at least 46 dB and noise at most 5.0 uVrms at every corner and
 sample (shoal-front architecture, section Budgets), and recovery at most
-70 uV at each corner. The rows marked "not run" were not simulated there. The worst
-value over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
-(1.32 V, 70 C) is given, with mismatch rows over fixed-seed samples. The
+70 uV at each corner. The rows pad leakage and power come from `signoff sim
+signoff/shoal_front.toml leak --corner C -j 1` and `power --corner tt` on
+commit 67f4526, after the pad guard was added. The rows marked "not run" were
+not simulated there. The worst value over the corners tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C) is given, with mismatch rows
+over fixed-seed samples. The
 whole-channel rows (function, startup, recovery, power) run every analog
 block at transistor level with the synthesised sequencer netlist in Icarus.
 
@@ -66,8 +72,8 @@ block at transistor level with the synthesised sequencer netlist in Icarus.
 | recovery 1 ms after blanking | at most 100 uV | 34.9 uV | ff_hot | 27.9 uV | met |
 | recovery, 10 samples each at tt and ff_hot | at most 100 uV | 51.3 uV | ff_hot | 66.9 uV | met |
 | output excursion after the pulse | at most 200 mV | 27.6 mV | ff_hot | 29.7 mV | met |
-| pad leakage at 70 C, with the kit pad cell | at most 200 pA | 1249 pA | ff_hot | not run | missed (pad cell) |
-| power at typical | at most 22 uW | 20.4 uW | tt | not run | met |
+| pad leakage at 70 C, with the kit pad cell on the guard | at most 200 pA | 3.32 pA | ff_hot | not run | met |
+| power at typical | at most 22 uW | 20.64 uW | tt | not run | met |
 | sequencer bench, failures | 0 | 0 | Icarus | | met |
 | sequencer reset, unknown outputs | 0 | 0 | Icarus | | met |
 | sequencer setup / hold slack | at least 0 ns | 9997.9 / 0.098 ns | flow | | met |
