@@ -96,8 +96,13 @@ end
 echo "pm_record_deg = $&pm_record_deg"
 echo "pm_reset_deg = $&pm_reset_deg"
 
-* pad guard follower
-* Its output is its own inverting input, so its loop gain is GUARD over the input error.
+* pad guard follower, back in the recording setting
+* Its output is its own inverting input, so its loop gain is GUARD over the input error. The
+* reset setting with S_ser open falls back to a transient operating point on the slow process,
+* which left no loop gain to measure at ss_cold_high.
+alterparam ser=1
+alterparam rst=0
+reset
 alter vinj acmag=0
 alter iinj acmag=0
 alter vgin acmag=1
@@ -109,5 +114,6 @@ meas ac fu_guard_hz when guard_db=0 fall=1
 meas ac guard_phcross find guard_ph at=fu_guard_hz
 let pm_guard_deg = 180 + guard_phcross
 echo "pm_guard_deg = $&pm_guard_deg"
+
 .endc
 .end

@@ -11,11 +11,12 @@ R2 outp n 50k
 R3 n 0 20k
 C3 n 0 5p
 
-* follower of the pad guard: gain gm_guard times 1 MOhm, poles at 159 kHz and 15.9 MHz
+* follower of the pad guard: gain gm_guard times 1 MOhm, poles at 159 kHz and 15.9 MHz,
+* and no gain outside the recording setting
 .param gm_guard=100u
 VREF ref 0 DC 0
 VGIN refg ref DC 0 AC 0
-GA ga 0 guard refg {gm_guard}
+GA ga 0 guard refg {gm_guard*ser*(1-rst)}
 RA ga 0 1meg
 CA ga 0 1p
 EB gb 0 ga 0 1
