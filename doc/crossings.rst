@@ -58,6 +58,23 @@ ff_hot_low and ff_passive_wcs as at ff_hot. The trim search is run at 27 C and
 1.2 V on each crossing's process and passives, so ss_cold_high finds the same
 code as ss_cold.
 
+With the pad guard
+------------------
+
+Once the kit's pad cell sat on the guard, the ``leak`` and ``stab`` benches
+were run again at the crossings (``signoff sim
+signoff/crossings/crossings.toml leak stab --corner C --samples 0 -j 1``,
+leak on commit 67f4526 and the guard's margin on commit 012b7c3). The pad
+leakage row is then met at every crossing.
+
+=====================================  ============  ==========  ==============  ==============  =====
+Figure                                 ss_cold_high  ff_hot_low  ss_passive_bcs  ff_passive_wcs  Limit
+=====================================  ============  ==========  ==============  ==============  =====
+pad leakage at 70 C (pA)               2.56          3.28        2.45            3.16            200
+GUARD minus REF at 70 C (mV)           -4.53         -4.10       -3.17           -5.48
+phase margin, guard follower (deg)     87.5          88.2        88.0            87.7            60
+=====================================  ============  ==========  ==============  ==============  =====
+
 What the crossings found
 ------------------------
 

@@ -194,8 +194,8 @@ Performance
      - -4.09
      -
    * - phase margin of the guard follower (deg)
-     - 88.1
-     - 88.5
+     - 87.7
+     - 87.6
      - 88.2
      - 60
    * - power (uW)
@@ -215,9 +215,10 @@ over ten at ff_hot, each at its own trimmed code. Over twenty trim samples at
 tt the untrimmed corner spreads from 89.1 to 96.9 Hz at code 10, and after
 trim every sample lies between 96.4 and 99.1 Hz with codes 10 to 13.
 
-The pad leakage, the guard rows and the power come from ``signoff sim
+The pad leakage, the guard offset and the power come from ``signoff sim
 signoff/shoal_front.toml BENCH --corner C -j 1`` on commit 67f4526, after the
-pad guard was added (BENCH is leak, stab or power). Rerun there, the gain at
+pad guard was added (BENCH is leak or power), and the guard's margin from
+``stab`` on commit 012b7c3. Rerun there, the gain at
 tt, the noise and supply rejection at tt and ff_hot and the recording
 margins move by at most 0.01 dB, 0.01 uVrms and 0.1 deg, and the reset
 margins read 53.7, 57.0 and 51.3 deg at tt, ss_cold and ff_hot. With the

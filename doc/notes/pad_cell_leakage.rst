@@ -46,8 +46,8 @@ ss_cold     2.57 pA         -4.55 mV          396.4 pA
 ff_hot      3.32 pA         -4.09 mV          1249.3 pA
 ==========  ==============  ================  ========================
 
-The follower keeps 88.1 to 88.5 deg of phase margin with the pad cell as its
-load (``stab --corner C``, same commit), and GUARD comes within 10 mV of REF
+The follower keeps 87.6 to 88.2 deg of phase margin with the pad cell as its
+load (``stab --corner C`` on commit 012b7c3), and GUARD comes within 10 mV of REF
 0.017 ms after the supply ramp starts at tt (``signoff sim
 signoff/shoal_front.toml startup --corner tt -j 1`` on commit feeb622). A
 one-off deck of the bias block, the guard and the pad cell (schematic, not a
