@@ -218,10 +218,10 @@ trim every sample lies between 96.4 and 99.1 Hz with codes 10 to 13.
 The pad leakage, the guard offset and the power come from ``signoff sim
 signoff/shoal_front.toml BENCH --corner C -j 1`` on commit 67f4526, after the
 pad guard was added (BENCH is leak or power), and the guard's margin from
-``stab`` on commit 012b7c3. Rerun there, the gain at
-tt, the noise and supply rejection at tt and ff_hot and the recording
-margins move by at most 0.01 dB, 0.01 uVrms and 0.1 deg, and the reset
-margins read 53.7, 57.0 and 51.3 deg at tt, ss_cold and ff_hot. With the
+``stab`` on commit 012b7c3. Rerun on commit 67f4526, the gain at tt, the
+noise and supply rejection at tt and ff_hot and the recording margins move
+by at most 0.01 dB, 0.01 uVrms and 0.1 deg, and the reset margins read 53.7,
+57.0 and 51.3 deg at tt, ss_cold and ff_hot. With the
 guard, recovery at ff_hot reads 32.3 uV and the excursion 27.4 mV (``signoff
 sim signoff/shoal_front.toml recovery --corner ff_hot --samples 0 -j 1`` on
 commit feeb622).
