@@ -222,9 +222,9 @@ pad guard was added (BENCH is leak or power), and the guard's margin from
 noise and supply rejection at tt and ff_hot and the recording margins move
 by at most 0.01 dB, 0.01 uVrms and 0.1 deg, and the reset margins read 53.7,
 57.0 and 51.3 deg at tt, ss_cold and ff_hot. With the
-guard, recovery at ff_hot reads 32.3 uV and the excursion 27.4 mV (``signoff
-sim signoff/shoal_front.toml recovery --corner ff_hot --samples 0 -j 1`` on
-commit feeb622).
+guard, recovery at ff_hot reads 32.3 uV and the excursion 27.4 mV, and over
+ten mismatch samples 5.8 to 49.7 uV and 25.6 to 29.2 mV (``signoff sim
+signoff/shoal_front.toml recovery --corner ff_hot -j 1`` on commit 67f4526).
 
 Pad protection
 --------------

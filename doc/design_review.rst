@@ -215,9 +215,10 @@ must keep margin for the extracted core, are in the README's results table.
      - ``leak`` bench, ``signoff sim signoff/shoal_front.toml leak --corner
        C -j 1`` on commit 67f4526: 2.36, 2.57 and 3.32 pA at tt, ss_cold and
        ff_hot (70 C), GUARD 4.1 to 4.6 mV below REF. The follower keeps
-       87.6 deg of margin or more (``stab``, commit 012b7c3), recovery at ff_hot reads
-       32.3 uV (commit feeb622) and power 20.64 uW at tt. Closed; was 225.8,
-       396.4 and 1249.3 pA.
+       87.6 deg of margin or more (``stab``, commit 012b7c3). On commit
+       67f4526 recovery at ff_hot reads 32.3 uV, and 5.8 to 49.7 uV over ten
+       samples, and power reads 20.64 uW at tt. Closed; was 225.8, 396.4 and
+       1249.3 pA.
    * - DR-13
      - The OTA offset is about ten times the plan's figure.
      - Medium
