@@ -9,6 +9,10 @@ RSIG src pad 50
 
 .control
 ac dec 20 10 200k
+
+* response for the plots
+wrdata ac_response.txt v(xdut.outp)
+
 meas ac gain_1k_db find vdb(xdut.outp) at=1k
 meas ac bus_1k_db find vdb(out) at=1k
 meas ac gain_100_db find vdb(xdut.outp) at=100

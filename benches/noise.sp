@@ -11,6 +11,11 @@ XEL tis pad electrode diode_noise=1
 .control
 * band noise, tissue to OUTP, with per-device totals
 noise v(xdut.outp) vtis lin 491 100 5k 1
+
+* input-referred density for the plots
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+
 setplot noise2
 let vin_rms_uv = inoise_total * 1e6
 echo "vin_rms_uv = $&vin_rms_uv"

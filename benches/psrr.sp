@@ -26,6 +26,7 @@ meas ac ref_ripple_5k_db find vdb(ref) at=5k
 
 * input-referred rejection
 let psrr_db = 20*log10({$sigplot}.gsig/gsup)
+wrdata psrr_response.txt psrr_db
 meas ac psrr_min_db min psrr_db from=100 to=5k
 meas ac psrr_100k_db find psrr_db at=100k
 meas ac psrr_1k_db find psrr_db at=1k
