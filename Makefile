@@ -51,3 +51,4 @@ clean:
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/plots.mk

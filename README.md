@@ -111,6 +111,12 @@ make test   # builds from source and runs the tests
 `make signoff` runs every check of `signoff/shoal_front.toml`, which CI
 (`.ci/run`) also does.
 
+`make plots` draws the datasheet plots in `doc/plots` from the folder of the
+last sign-off run. It never simulates, and it stops on a missing or
+unreadable file. Other run folders go in `PLOT_RUNS`, which is searched in
+order for each bench and corner, and a subset of the plots (gain, noise,
+psrr, hp_corner, recovery) in `PLOTS`.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -123,5 +129,5 @@ make test   # builds from source and runs the tests
 | flow | the stock OpenROAD flow on the sequencer |
 | tests | pytest tests, Icarus benches of the sequencer, and their inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the datasheet, the design review, the crossings, the notes on design failures and the layout plots |
-| mk | Makefile parts: layout, crossings |
+| doc | the datasheet, the design review, the crossings, the notes on design failures, the layout plots and the datasheet plots (doc/plots) |
+| mk | Makefile parts: layout, crossings, plots |
