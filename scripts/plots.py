@@ -27,7 +27,7 @@ RECOVERY_WAVES = ["outp", "x", "top", "pad", "ref", "rst", "ser"]
 # the recovery bench's own window for the pre-pulse level
 PRE_PULSE_S = 0.49e-3
 CHECK_DELAY_S = 1e-3
-RECOVERY_SPAN_S = (0.2e-3, 1.2e-3)
+RECOVERY_MARGIN_S = 0.2e-3
 
 MODEL_HEADER = "# code fc_hz"
 CODES = 32
@@ -250,7 +250,7 @@ def shown(path):
 
 
 def per_corner(runs, bench, corners, name, reader):
-    """Each corner's file, and the run folder and source that it came from."""
+    """Each corner's file, and the run and the bench's folder that it came from."""
     data, origins = {}, {}
     for corner in corners:
         run, folder = runs.find(bench, corner)
@@ -398,7 +398,7 @@ def draw_hp_corner(data, limits_rows):
 def draw_recovery(data, limits_rows):
     fig, (axis,) = figure()
     time, waves, events = data
-    shown_part = (time >= events["start"] - RECOVERY_SPAN_S[0]) & (time <= events["check"] + RECOVERY_SPAN_S[0])
+    shown_part = (time >= events["start"] - RECOVERY_MARGIN_S) & (time <= events["check"] + RECOVERY_MARGIN_S)
     axis.axvspan(events["start"] * 1e3, events["reclosed"] * 1e3, color="0.85", zorder=0, label="BLANK")
     axis.axvspan(events["reclosed"] * 1e3, events["end"] * 1e3, color="0.93", zorder=0, label="RECONNECT")
     offset_mv = (waves["outp"] - events["pre"]) * 1e3
