@@ -52,3 +52,4 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/yield.mk
+include mk/plots.mk
