@@ -33,7 +33,7 @@ Model parameters from block runs
 * supply, trim bits and FAST as the trim bench drives them
 {state}
 IBIAS 0 ibias DC 1u
-XBIAS ibias fast ibota ibbuf iunit_bias ref vdd 0 bias
+XBIAS ibias fast ibota ibbuf iunit_bias vdd ref vdd 0 bias
 VUNIT iunit iunit_bias DC 0
 
 * copies of REF: one for the holds, and one without ripple for the OTA's INP
