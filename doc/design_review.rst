@@ -5,8 +5,9 @@ The plan of the channel was reviewed before any circuit was drawn, and the
 faults below were found by working concrete cases through it. A second review
 of the plan added cases R2-1 to R2-5, and simulation of the first cut added
 S-1 to S-5. The review of the first channel (Design review of the plan,
-second round) added DR-7 to DR-16, and its issue added the repairs I-5 to
-I-7; the layout and the crossings added S-6 to S-8. Each line names the run
+second round) added DR-7 to DR-16, and the repairs that followed added I-5
+to I-7; the layout and the crossings added S-6 to S-8, and the model bench
+and the mismatch runs added S-9 and S-10. Each line names the run
 that shows it closed, or states why it is still open.
 
 Unless a line says otherwise, figures come from ``signoff run

@@ -98,7 +98,7 @@ def corner_yield(conditions, rows, progress=None):
     }
 
 
-def report(results, samples, draws, seed, command, revision):
+def report(results, samples, failed, draws, seed, command, revision):
     lines = [
         "Trim yield of the model",
         "=======================",
@@ -139,14 +139,39 @@ def report(results, samples, draws, seed, command, revision):
             f"{result['untrimmed_min_hz']:.1f} to {result['untrimmed_max_hz']:.1f}",
         ]
     lines += ["", "The untrimmed corner is the model's at code 10, at the trim point.", ""]
+    if failed:
+        lines += ["These samples' model runs left no parameters, so the mismatch comes from the others:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in failed]
+        lines += [""]
     return "\n".join(lines)
 
 
-def sample_folders(run):
+def run_failure(folder):
+    """The model bench's own failure line in a run folder, if it left one."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return None
+    lines = [line.strip() for line in log.read_text().splitlines() if line.startswith("model: failed:")]
+    return lines[-1] if lines else None
+
+
+def load_samples(run, least_share=0.75):
+    """The samples' conditions, and the samples whose run left no readable parameters.
+
+    A failed sample is listed, not dropped silently, and at least least_share of them must load.
+    """
     folders = sorted(Path(run).glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
         raise ValueError(f"{run}: no tt_sample_* folders")
-    return folders
+    samples, failed = [], []
+    for folder in folders:
+        try:
+            samples.append(load_run(folder))
+        except (OSError, ValueError) as error:
+            failed.append((folder.name, run_failure(folder) or str(error).splitlines()[0]))
+    if len(samples) < least_share * len(folders):
+        raise ValueError(f"{run}: only {len(samples)} of {len(folders)} samples have parameters")
+    return samples, failed
 
 
 def main(argv=None):
@@ -160,7 +185,9 @@ def main(argv=None):
 
     try:
         corners = {corner: load_run(Path(arguments.run) / corner) for corner in CORNERS}
-        samples = [load_run(folder) for folder in sample_folders(arguments.run)]
+        samples, failed = load_samples(arguments.run)
+        for name, reason in failed:
+            print(f"trim_yield: {name} has no parameters: {reason}", flush=True)
         rows = draw(deviations(corners["tt"], samples), arguments.draws, arguments.seed)
         print(f"trim_yield: {len(samples)} samples, {arguments.draws} draws a corner", flush=True)
         results = {}
@@ -174,7 +201,7 @@ def main(argv=None):
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True).stdout.strip() or "unknown"
-    Path(arguments.out).write_text(report(results, len(samples), arguments.draws, arguments.seed,
+    Path(arguments.out).write_text(report(results, len(samples), failed, arguments.draws, arguments.seed,
                                           arguments.command, revision))
     print(f"trim_yield: wrote {arguments.out}", flush=True)
 

@@ -85,3 +85,17 @@ def test_missing_run_fails(tmp_path):
         trim_yield.main([str(tmp_path), "--out", str(tmp_path / "out.rst")])
     with pytest.raises(ValueError):
         trim_yield.deviations({}, [])
+
+
+def test_failed_samples_are_listed(tmp_path):
+    print("trim_yield: a sample without parameters")
+    for name in ("tt_sample_1", "tt_sample_2", "tt_sample_3", "tt_sample_4"):
+        run_folder(tmp_path / name)
+    (tmp_path / "tt_sample_3" / "model_params.json").unlink()
+    (tmp_path / "tt_sample_3" / "command.log").write_text("model: block runs\nmodel: failed: no DC operating point\n")
+    samples, failed = trim_yield.load_samples(tmp_path)
+    assert len(samples) == 3
+    assert failed == [("tt_sample_3", "model: failed: no DC operating point")]
+    (tmp_path / "tt_sample_2" / "model_params.json").write_text("{")
+    with pytest.raises(ValueError):
+        trim_yield.load_samples(tmp_path)
