@@ -298,3 +298,30 @@ must keep margin for the extracted core, are in the README's results table.
        operating point (doc/notes/convergence.rst).
      - ``make -j4 crossings`` (doc/crossings.rst): every crossing converges
        and meets its rows but pad leakage and the noise stretch. Closed.
+   * - S-9
+     - The model bench's block runs, started from the afe's hints, found a
+       second state at 0 C (REF tens of millivolts off, no tail current in
+       the transconductor), and the first parameters at ff_hot were taken at
+       the header's 70 C instead of the trim point's 27 C (model 7.4 % off the
+       transistors).
+     - Medium
+     - The block runs find their operating point as the trim bench does,
+       through the FAST boost and a sweep of it, the divider is swept on its
+       own, and the bench checks each analysis's temperature (doc/model.rst).
+     - ``make trim-yield`` on commit 8bfd489: model agreement 0.10, 0.44 and
+       1.11 % at tt, ss_cold and ff_hot, 0.33 to 2.18 % in 19 samples.
+       Sample 5 found no operating point at 0 C and 1.32 V, one of the held
+       conditions of the yield, and is listed in the yield's report. Open for
+       that sample.
+   * - S-10
+     - With mismatch at ss_cold, the psrr bench found no operating point in
+       samples 8 and 10 and fell back to a transient one, reading 13.9 and
+       14.2 dB. The stab bench's reset mode takes its operating point the same
+       way at ss_cold without mismatch.
+     - Low
+     - None yet. The specification draws mismatch at tt, where every sample
+       converges, and the hints are checked at each corner and crossing
+       without mismatch only.
+     - ``signoff sim signoff/shoal_front.toml psrr --corner ss_cold`` with
+       ten samples, on the extracted core before the pad guard. Open; not a
+       row of the specification.

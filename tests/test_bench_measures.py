@@ -197,11 +197,16 @@ def test_startup_missing_tail_device_fails(tail_probe, tmp_path):
     refuses(run, "tail_error_pct")
 
 
+def startup_figure(tmp_path, name, **values):
+    """One figure of the startup measures on the stub, whose tail probe has no devices to read."""
+    run = simulate("startup", stub("startup", **values), tmp_path)
+    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
+    return clean(run, name)[name]
+
+
 @pytest.mark.parametrize("fstep, expected", [("-0.9m", 0.85), ("2m", 2.05)])
 def test_startup_fast_step_sign(fstep, expected, tmp_path):
-    run = simulate("startup", stub("startup", fstep=fstep), tmp_path)
-    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
-    assert clean(run, "fast_step_mv")["fast_step_mv"] == pytest.approx(expected, abs=0.002)
+    assert startup_figure(tmp_path, "fast_step_mv", fstep=fstep) == pytest.approx(expected, abs=0.002)
 
 
 def test_startup_missing_fast_edge_fails(tmp_path):
@@ -219,9 +224,7 @@ def test_startup_missing_outp_fails(tmp_path):
 # GUARD crosses 10 mV below REF 0.928 of the way from 20 us to tguard, read on a step of at most 5 us
 @pytest.mark.parametrize("tguard, expected", [("0.1m", 0.0942), ("2m", 1.857)])
 def test_startup_guard_settling(tguard, expected, tmp_path):
-    run = simulate("startup", stub("startup", tguard=tguard), tmp_path)
-    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
-    assert clean(run, "guard_settle_ms")["guard_settle_ms"] == pytest.approx(expected, abs=0.006)
+    assert startup_figure(tmp_path, "guard_settle_ms", tguard=tguard) == pytest.approx(expected, abs=0.006)
 
 
 def test_startup_missing_guard_fails(tmp_path):
@@ -296,6 +299,15 @@ def test_psrr_missing_supply_fails(tmp_path):
 
 
 # stab
+def unity_margin(loop):
+    """Phase margin and crossing of a loop gain, bisected for unity on a log scale."""
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return 180 + np.degrees(np.angle(loop(low))), low
+
+
 def loop_margin(gm):
     def loop(freq):
         s = 2j * np.pi * freq
@@ -304,12 +316,7 @@ def loop_margin(gm):
         z_a = 1 / (1 / 100e3 + s * 10e-12 + 1 / z_x)
         return gm * z_a * z_n / z_x
 
-    # bisect for unity loop gain on a log scale
-    low, high = 1e3, 1e9
-    for _ in range(100):
-        middle = np.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    return 180 + np.degrees(np.angle(loop(low))), low
+    return unity_margin(loop)
 
 
 def test_tian_reference_loop():
@@ -340,11 +347,7 @@ def follower_margin(gm):
     def loop(freq):
         return gm * 1e6 / ((1 + 2j * np.pi * freq * 1e-6) * (1 + 2j * np.pi * freq * 1e-8))
 
-    low, high = 1e3, 1e9
-    for _ in range(100):
-        middle = np.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    return 180 + np.degrees(np.angle(loop(low))), low
+    return unity_margin(loop)
 
 
 def test_follower_reference_loop():
