@@ -1,6 +1,6 @@
 * Whole-channel fixture
-* Supply ramp, IOVDD at 3.3 V, bench bias current, a 100 kHz clock with 5 ns edges through
-* 100 Ohm, RST_N held low until trst, the 3 pF sampling capacitor and the electrode.
+* Supply ramp, bench bias current, a 100 kHz clock with 5 ns edges through 100 Ohm, RST_N
+* held low until trst, the 3 pF sampling capacitor and the electrode.
 .param code=10 trst=50u
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -10,7 +10,9 @@
 
 VSUP vsup 0 PWL(0 0 20u {vdd})
 RSUP vsup vdd 1
-VIOVDD iovdd 0 DC 3.3
+* IOVDD ramps with VDD to 3.3 V. Held at 3.3 V while VDD starts at zero, it left the operating
+* point unsolved at ss_cold and stalled the pad cell's diode 4 us into the ramp at ff_hot.
+VIOVDD iovdd 0 PWL(0 0 20u 3.3)
 * supply decoupling, as the macro's own well and wiring capacitance would give
 XDEC vdd 0 cap_cmim w=20u l=20u
 IBIAS 0 ibias DC 1u

@@ -14,8 +14,8 @@ from block_bench import read_columns, run_deck  # noqa: E402
 from hpcorner import MIDBAND_HZ, ResponseError, highpass_corner, read_response  # noqa: E402
 from model import channel, parameters  # noqa: E402
 from trim import (NOMINAL_CODE, TRIM_TEMP, TRIM_VDD, Bench, MonotonicityError, Ngspice,  # noqa: E402
-                  SimulationError, TrimRangeError, command_context, hint_lines, read_hints, search, search_code,
-                  state_lines, trim_deck)
+                  SimulationError, TrimRangeError, command_context, hint_lines, present_hints, read_hints, search,
+                  search_code, state_lines, trim_deck)
 
 # held conditions of the trim yield, besides the trim point and the corner's own
 EXTREMES = [(0.0, 1.08), (0.0, 1.32), (70.0, 1.08), (70.0, 1.32)]
@@ -404,7 +404,7 @@ def main():
     spice = None
     try:
         # model parameters from the blocks
-        hints = read_hints(vdd=vdd)
+        hints = present_hints(read_hints(vdd=vdd), netlist, log)
         conditions = {}
         for temp_c, supply in conditions_to_run(temp, vdd):
             conditions[parameters.condition_key(temp_c, supply)] = block_condition(workdir, header, netlist, temp_c,

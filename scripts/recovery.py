@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import (TRIM_VDD, Bench, MonotonicityError, Ngspice, SimulationError,  # noqa: E402
-                  command_context, hint_lines, read_hints, search, state_lines)
+                  command_context, hint_lines, present_hints, read_hints, search, state_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "recovery.sp"
@@ -87,7 +87,7 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     spice = None
     try:
-        hints = channel_hints(read_hints(vdd=vdd))
+        hints = channel_hints(present_hints(read_hints(vdd=vdd), env["SIGNOFF_NETLIST"], log))
         text, commands = build(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 10, TRIM_VDD, hints, DECK.read_text())
         deck = workdir / "recovery.sp"
         deck.write_text(text)

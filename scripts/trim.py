@@ -196,6 +196,58 @@ def read_hints(path=HINTS, vdd=TRIM_VDD):
     return hints
 
 
+def netlist_nets(text):
+    """The nets of each subcircuit in a netlist: its ports and device terminals, in lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nets, current = {}, None
+    for line in lines:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = nets.setdefault(words[1], set())
+            current.update(words[2:])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xmrcdvlqebgfhij":
+            current.update(words[1:-1])
+    return nets
+
+
+def hints_in_netlist(hints, texts, paths, log=None):
+    """The hints whose node exists: a net of the cell that its instance path names in paths.
+
+    A hint on a net that a change removed stops ngspice with a .nodeset syntax error, so it is
+    dropped here. Top-level nodes and paths that paths does not name are kept.
+    """
+    nets = {}
+    for text in texts:
+        nets.update(netlist_nets(text))
+    kept = {}
+    for name, value in hints.items():
+        inner = name[2:-1]
+        instance, _, net = inner.rpartition(".")
+        cell = paths.get(instance)
+        if cell is None or net in nets.get(cell, {net}):
+            kept[name] = value
+    dropped = sorted(set(hints) - set(kept))
+    if dropped and log:
+        log(f"{len(dropped)} hints name nets that the netlist does not have, {dropped[0]} first; left out")
+    return kept
+
+
+def present_hints(hints, netlist, log=None):
+    """The committed hints whose nets the simulated netlist and the composite cells still have."""
+    from nodeset import block_paths
+    texts = [Path(netlist).read_text()] + [(ROOT / "cells" / f"{cell}.sp").read_text() for cell in ("preamp", "afe")]
+    return hints_in_netlist(hints, texts, block_paths(), log)
+
+
 def bits(code):
     if not 0 <= code < 1 << BITS:
         raise ValueError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
@@ -453,7 +505,7 @@ def main():
         f"target ratio {TARGET_RATIO:.4f}")
     spice = None
     try:
-        hints = read_hints(vdd=vdd)
+        hints = present_hints(read_hints(vdd=vdd), env["SIGNOFF_NETLIST"], log)
         deck = workdir / "trim.sp"
         deck.write_text(trim_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], sorted(hints), hints))
         spice = Ngspice(deck, workdir)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from trim import (Bench, MonotonicityError, SimulationError, TARGET_RATIO, TrimRangeError, bits,  # noqa: E402
-                  first_order_ratio, hint_lines, read_hints, search_code, state_lines)
+                  first_order_ratio, hint_lines, hints_in_netlist, read_hints, search_code, state_lines)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -204,3 +204,32 @@ def test_nan_voltage_is_no_operating_point():
     spice.run = lambda commands, run=spice.run: [line.replace("0.35", "nan") for line in run(commands)]
     with pytest.raises(SimulationError):
         bench.settle(5, 1.2, 27)
+
+
+def test_hints_on_removed_nets_are_left_out():
+    print("trim: hints on nets that the netlist no longer has")
+    netlist = """.subckt trim_div IUNIT ITAIL VDD
+XBS1 B1 IUNIT VDD VDD sg13_hv_pmos w=4u
++ l=10u
+XBL8B ITAIL IUNIT
++ BM8 VDD sg13_hv_pmos w=4u l=10u
+.ends trim_div
+"""
+    paths = {"xdut": "afe", "xdut.xpre.xdiv": "trim_div"}
+    hints = {"v(ref)": 0.35, "v(xdut.xpre.xdiv.b1)": 1.0, "v(xdut.xpre.xdiv.bm8)": 0.9,
+             "v(xdut.xpre.xdiv.bm16)": 0.9, "v(xdut.xpre.xota.n1)": 0.5}
+    messages = []
+    kept = hints_in_netlist(hints, [netlist], paths, messages.append)
+    assert kept == {"v(ref)": 0.35, "v(xdut.xpre.xdiv.b1)": 1.0, "v(xdut.xpre.xdiv.bm8)": 0.9,
+                    "v(xdut.xpre.xota.n1)": 0.5}
+    assert "v(xdut.xpre.xdiv.bm16)" in messages[0]
+
+
+def test_hints_of_the_committed_netlist_all_present():
+    print("trim: every committed hint names a net of the schematic")
+    texts = [(ROOT / "cells" / f"{cell}.sp").read_text() for cell in
+             ("pad_guard", "esd_in", "blank_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer",
+              "mux_tg", "preamp", "afe")]
+    from nodeset import block_paths
+    hints = read_hints()
+    assert hints_in_netlist(hints, texts, block_paths()) == hints
