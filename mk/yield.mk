@@ -10,7 +10,7 @@ YIELD_SAMPLES := 20
 .PHONY: trim-yield
 
 trim-yield: build
-	signoff sim signoff/yield/model_samples.toml model --samples $(YIELD_SAMPLES) -j 8 --out $(YIELD_RUN) > build/yield.log 2>&1 \
+	MODEL_HELD_CONDITIONS=all signoff sim signoff/yield/model_samples.toml model --samples $(YIELD_SAMPLES) -j 8 --out $(YIELD_RUN) > build/yield.log 2>&1 \
 	  || echo "trim-yield: some model runs failed; the yield lists the samples without parameters (build/yield.log)"
 	$(PYTHON) scripts/trim_yield.py $(YIELD_RUN)/spec/model --draws 10000 --seed 1 --out doc/trim_yield.rst \
 	  --command "make trim-yield"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Channel model against the transistors."""
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -388,8 +389,16 @@ def transistor_figures(bench, code, vdd, temp, workdir):
     return {"corner": corner, "gain_db": gain, "noise_uv": values["noise_total"] * 1e6, "psrr_db": values["rejection"]}
 
 
-def conditions_to_run(temp, vdd):
-    wanted = [(TRIM_TEMP, TRIM_VDD), (temp, vdd)] + EXTREMES
+def conditions_to_run(temp, vdd, held=None):
+    """The trim point and the corner's own condition, and the yield's held conditions when asked.
+
+    The held conditions cost four more block runs a corner, so only 'make trim-yield' asks for
+    them, through MODEL_HELD_CONDITIONS=all.
+    """
+    held = os.environ.get("MODEL_HELD_CONDITIONS", "") if held is None else held
+    if held not in ("", "all"):
+        raise ValueError(f"MODEL_HELD_CONDITIONS is {held!r}; it may be 'all' or empty")
+    wanted = [(TRIM_TEMP, TRIM_VDD), (temp, vdd)] + (EXTREMES if held == "all" else [])
     unique = []
     for item in wanted:
         if item not in unique:

@@ -24,7 +24,7 @@ KELVIN = 300.15
 GAIN_FLOOR = 42.17
 
 
-BENCH_NAMES = ["recovery", "startup", "leak", "psrr", "stab", "function", "ac", "noise"]
+BENCH_NAMES = ["recovery", "startup", "leak", "psrr", "stab", "function", "ac", "noise", "divider"]
 
 
 @dataclass
@@ -441,3 +441,30 @@ def test_noise_missing_source_fails(tmp_path):
     circuit = edited(stub("noise"), "VTIS tis ref", "VIN tis ref")
     run = simulate("noise", circuit, tmp_path)
     refuses(run, "vin_rms_uv")
+
+
+# divider: fixed part and step of the tail against the code
+@pytest.mark.parametrize("base, slope, fixed, ratio", [("62.5p", "2.5p", 25.0, 1.0), ("22.5p", "5p", 4.5, 2.0)])
+def test_divider_fixed_part(base, slope, fixed, ratio, tmp_path):
+    figures = clean(simulate("divider", stub("divider", base=base, slope=slope), tmp_path),
+                    "fixed_steps", "step_ratio", "linearity_steps")
+    assert figures["fixed_steps"] == pytest.approx(fixed, rel=1e-4)
+    assert figures["step_ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert figures["linearity_steps"] == pytest.approx(0, abs=1e-4)
+
+
+def test_divider_falling_tail_reads_negative(tmp_path):
+    # a tail that falls with the code gives a negative fixed part, which the row's floor refuses
+    figures = clean(simulate("divider", stub("divider", base="140p", slope="-2.5p"), tmp_path), "fixed_steps")
+    assert figures["fixed_steps"] == pytest.approx(-56, rel=1e-4)
+
+
+def test_divider_bow_is_seen(tmp_path):
+    figures = clean(simulate("divider", stub("divider", bow="2.5p"), tmp_path), "linearity_steps")
+    assert figures["linearity_steps"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_divider_missing_tail_fails(tmp_path):
+    circuit = edited(stub("divider"), "VTAIL tail_div tail DC 0", "VTAIL2 tail_div tail DC 0")
+    run = simulate("divider", circuit, tmp_path)
+    refuses(run, "fixed_steps")

@@ -336,3 +336,11 @@ def test_divider_fit_fails(tmp_path, damage):
         write_divider(up, codes=range(31))
     with pytest.raises(ValueError):
         model_bench.divider_fit([up, down], 0.35)
+
+def test_held_conditions_only_when_asked():
+    print("model: the yield's held conditions")
+    assert model_bench.conditions_to_run(27.0, 1.2, "") == [(27.0, 1.2)]
+    assert model_bench.conditions_to_run(0.0, 1.08, "") == [(27.0, 1.2), (0.0, 1.08)]
+    assert len(model_bench.conditions_to_run(70.0, 1.32, "all")) == 5
+    with pytest.raises(ValueError):
+        model_bench.conditions_to_run(27.0, 1.2, "yes")
