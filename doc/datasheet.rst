@@ -7,15 +7,37 @@ You trim the high-pass corner with TRIM[4:0] once in production, and the
 sequencer blanks the input around each stimulation pulse without a clock
 edge being needed to start blanking.
 
-Every figure below comes from ``signoff run signoff/shoal_front.toml -j 8``
-on commit 5727e77, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
-resistors and capacitors at their worst-case edge) and ff_hot (1.32 V, 70 C,
-best-case edge). The OTA, the feedback transconductor and the capacitor array
-are simulated from their extracted layouts, every other block from its
-schematic. Whole-channel figures run every analog block at transistor level
-with the synthesised sequencer in Icarus. The crossings of the ranges (slow
-and cold at 1.32 V, fast and hot at 1.08 V, devices against passives) are in
-the table of the crossings (doc/crossings.rst).
+Unless a figure names another run, it comes from ``signoff run
+signoff/shoal_front.toml -j 8`` on commit ac4c724, at the corners tt (1.2 V,
+27 C), ss_cold (1.08 V, 0 C, resistors and capacitors at their worst-case
+edge) and ff_hot (1.32 V, 70 C, best-case edge). The OTA, the feedback
+transconductor and the capacitor array are simulated from their extracted
+layouts, every other block from its schematic. Whole-channel figures run
+every analog block at transistor level with the synthesised sequencer in
+Icarus. Model figures come from the Python model with parameters from block
+runs at the same corner. The crossings of the ranges (slow and cold at
+1.32 V, fast and hot at 1.08 V, devices against passives) are in the table of
+the crossings (doc/crossings.rst).
+
+Block diagram
+-------------
+
+::
+
+   PAD --[pad_guard]--[esd_in]-- IN --S_ser--+-- TOP ==C1== X --(-)[ota]-- OUTP --[buffer]--[mux_tg]-- OUT
+          |                                  dummies      |  ==CF==   |                          (bus, 3 pF)
+        GUARD, held at REF, with the kit's analog pad cell (IOVDD)
+                                                          +--S_rst----+
+                                                          +--[fb_gm]--+   tail from [trim_div] <- TRIM[4:0]
+   REF = 0.35 V: a mirrored current into rppd, filtered and buffered --> ota (+), fb_gm (-), tissue node, GUARD
+   IBIAS --> [bias] --> ota, buffer, pad_guard, trim_div unit current (x100 while FAST), REF
+   CLK, STIM, RST_N --> [blank_seq] --> SER, SER_B, RST, RST_B, FAST          SEL --> mux_tg
+
+The preamplifier integrates the current of C1 onto CF, so its midband gain is
+C1/CF. The feedback transconductor (fb_gm) senses OUTP against REF and feeds
+X, which sets the high-pass corner at gm_f/(2 pi CF). Its tail comes from a
+five-bit current divider, (25 + TRIM) steps of IUNIT/800, so the corner rises
+by about 3 % a code.
 
 Pins
 ----
@@ -72,6 +94,18 @@ Pins
      - static
      - high-pass trim code, 0 to 31
 
+Operation
+---------
+
+After RST_N rises, INIT holds S_rst closed for 512 clocks with FAST high for
+the first 32, which bypasses the reference filter and boosts the divider's
+unit current so that REF and the picoamp nodes settle within 0.1 ms. In
+RECORD, S_ser connects the pad to C1 and S_rst is open. A rising STIM opens
+S_ser at once and closes S_rst (BLANK), so TOP holds the charge of C1 and the
+output stays at its baseline during the pulse. RECONNECT closes S_ser while
+CF is still shorted, so the pad's change during the pulse is absorbed into C1
+and not amplified.
+
 Sequencer
 ---------
 
@@ -124,14 +158,14 @@ Performance
      - 34.03
      - 32.5 to 34.3
    * - gain at 1 kHz, tissue to bus, whole channel (dB)
-     - 33.33
-     - 33.28
-     - 33.36
+     - 33.32
+     - 33.27
+     - 33.35
      - 31.0 to 34.3
    * - input-referred noise, 100 Hz to 5 kHz (uVrms)
      - 4.30
      - 3.98
-     - 4.87
+     - 4.88
      - 6.0 (4.5 stretch)
    * - supply rejection, worst 100 Hz to 5 kHz (dB)
      - 49.80
@@ -149,41 +183,41 @@ Performance
      - -48.8
      -
    * - phase margin recording / reset (deg)
-     - 88.5 / 53.4
-     - 90.0 / 56.8
-     - 88.4 / 51.2
+     - 88.5 / 53.7
+     - 90.0 / 57.0
+     - 88.4 / 51.3
      - 60 / 45
-   * - high-pass corner at code 10, untrimmed (Hz)
-     - 93.7
-     - 88.4
-     - 101.2
-     -
-   * - trim code found / corner after trim (Hz)
-     - 11 / 96.5
-     - 17 / 106.0
-     - 7 / 93.9
-     - 1 to 30 / 75 to 125
-   * - corner at codes 0, 16, 31, 1.2 V and 27 C (Hz)
-     - 66.6, 109.3, 150.6
-     - 58.5, 96.1, 132.6
-     - 76.3, 125, 172
-     -
+   * - phase margin of the guard follower (deg)
+     - 87.7
+     - 87.6
+     - 88.2
+     - 60
    * - start-up settling after RST_N (ms)
      - 0.040
      - 0.081
      - 0.027
      - 1.0
    * - recovery 1 ms after blanking (uV at the input)
-     - 16.3
+     - 16.1
      - 11.2
-     - 34.9
+     - 32.3
      - 100
    * - output excursion after the pulse (mV)
-     - 16.4
-     - 9.6
-     - 27.6
+     - 17.4
+     - 10.7
+     - 27.4
      - 200
-   * - pad leakage at 70 C, with the pad cell on the guard (pA)
+   * - step of the filtered reference when FAST falls (mV)
+     - 0.028
+     - 0.013
+     - 0.046
+     - 1.0 (own row)
+   * - fixed part of the trim divider (code steps)
+     - 24.98
+     - 24.98
+     - 24.91
+     - 24 to 26 (own row)
+   * - pad leakage at 70 C (pA)
      - 2.36
      - 2.57
      - 3.32
@@ -193,38 +227,147 @@ Performance
      - -4.55
      - -4.09
      -
-   * - phase margin of the guard follower (deg)
-     - 87.7
-     - 87.6
-     - 88.2
-     - 60
    * - power (uW)
      - 20.64
      -
      -
      - 22
 
-The recovery figure is divided by the lowest allowed gain (42.2), so it is
-pessimistic by about 1 dB. The trim code is found at 1.2 V and 27 C on each
-corner's process and passives, and the corner after trim is measured at the
-corner's own supply and temperature.
+The fixed part of the trim divider comes from ``signoff sim
+signoff/shoal_front.toml divider -j 3`` on commit c54c565, a DC sweep of the
+divider alone from a 2 nA unit current. Over ten mismatch samples at tt,
+supply rejection is 49.67 to 49.92 dB.
+Recovery reads 1.1 to 38.6 uV over ten samples at tt and 5.8 to 49.7 uV over
+ten at ff_hot, each at its own trimmed code. The recovery figure is divided
+by the lowest allowed gain (42.2), so it is pessimistic by about 1 dB. The
+noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's mirrors,
+the transconductor and the input pair each add more than at tt
+(doc/notes/ota_noise.rst).
 
-Over ten mismatch samples at tt, supply rejection is 49.75 to 49.87 dB.
-Recovery reads 1.2 to 33.1 uV over ten samples at tt and 14.0 to 51.3 uV
-over ten at ff_hot, each at its own trimmed code. Over twenty trim samples at
-tt the untrimmed corner spreads from 89.1 to 96.9 Hz at code 10, and after
-trim every sample lies between 96.4 and 99.1 Hz with codes 10 to 13.
+.. image:: plots/gain.png
 
-The pad leakage, the guard offset and the power come from ``signoff sim
-signoff/shoal_front.toml BENCH --corner C -j 1`` on commit 67f4526, after the
-pad guard was added (BENCH is leak or power), and the guard's margin from
-``stab`` on commit 012b7c3. Rerun on commit 67f4526, the gain at tt, the
-noise and supply rejection at tt and ff_hot and the recording margins move
-by at most 0.01 dB, 0.01 uVrms and 0.1 deg, and the reset margins read 53.7,
-57.0 and 51.3 deg at tt, ss_cold and ff_hot. With the
-guard, recovery at ff_hot reads 32.3 uV and the excursion 27.4 mV, and over
-ten mismatch samples 5.8 to 49.7 uV and 25.6 to 29.2 mV (``signoff sim
-signoff/shoal_front.toml recovery --corner ff_hot -j 1`` on commit 67f4526).
+.. image:: plots/noise.png
+
+.. image:: plots/psrr.png
+
+High-pass corner and trim
+-------------------------
+
+The production trim is a binary search, at 27 C and 1.2 V, for the largest
+code whose ratio of the response at 100 Hz to that at 1 kHz is at least
+0.7106, the ratio of a first-order high-pass at 100 Hz. The code is then held
+over supply and temperature. You run it against the part, and the model
+bench runs the same search on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - corner at code 10, untrimmed, at the corner's supply and temperature (Hz)
+     - 93.7
+     - 88.4
+     - 101.7
+     -
+   * - corner at codes 0, 16, 31, 1.2 V and 27 C (Hz)
+     - 66.6, 109.3, 150.6
+     - 58.5, 96.1, 132.6
+     - 76.3, 125, 172
+     -
+   * - trim code found
+     - 12
+     - 17
+     - 7
+     - 1 to 30
+   * - corner after trim, at the corner's supply and temperature (Hz)
+     - 98.9
+     - 106.0
+     - 93.4
+     - 75 to 125
+
+Over twenty mismatch samples at tt, the search finds codes 10 to 13 and the
+trimmed corner lies between 96.6 and 99.3 Hz. Code 12 at tt sits on a knife
+edge: its ratio lies within 0.002 of the target, and the operating point of
+the reference filter's TOhm node moves the ratio by about 0.3 %, so a run
+from other hints can find code 11 (doc/notes/convergence.rst).
+
+.. image:: plots/hp_corner.png
+
+The model's trim yield (Trim yield of the model, doc/trim_yield.rst) draws
+10000 parts at each process corner with the mismatch of 19 transistor
+samples, trims each at 27 C and 1.2 V and holds it at 0 and 70 C and at
+1.08 and 1.32 V. Every part passes at every corner: codes 9 to 14 at tt, 14
+to 20 at ss and 5 to 9 at ff, and held corners from 81.1 to 115.2 Hz. The
+twentieth sample's block run found no operating point at 0 C and 1.32 V and
+is listed there.
+
+Model
+-----
+
+The Python model (Channel model, doc/model.rst) solves X and OUTP with
+parameters from block runs at the corner. The model bench trims the model and
+the transistors side by side and compares their trimmed corners, and it
+prints the model's gain, noise and supply rejection beside the transistors'
+at the transistors' code. Both noise columns use a 50 Ohm source, and the
+model's noise with the bench electrode is given for the noise bench's row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trimmed corner, model / transistors (Hz)
+     - 98.8 / 98.9
+     - 105.6 / 106.0
+     - 92.4 / 93.4
+   * - difference (limit 10 %)
+     - 0.10 %
+     - 0.44 %
+     - 1.11 %
+   * - code, model / transistors
+     - 12 / 12
+     - 17 / 17
+     - 7 / 7
+   * - gain at 1 kHz, model / transistors (dB)
+     - 34.06 / 34.06
+     - 34.08 / 34.07
+     - 34.02 / 34.04
+   * - noise with 50 Ohm, model / transistors (uVrms)
+     - 3.92 / 3.89
+     - 3.73 / 3.71
+     - 4.40 / 4.37
+   * - noise with the electrode, model / noise bench (uVrms)
+     - 4.35 / 4.30
+     - 4.16 / 3.98
+     - 4.82 / 4.88
+   * - supply rejection, model / transistors (dB)
+     - 49.9 / 49.8
+     - 56.7 / 56.0
+     - 48.1 / 48.0
+
+By source, the model's noise at ff_hot is 3.72 uVrms from the OTA, 2.42 from
+the transconductor, 1.75 from the electrode, 0.64 from REF and 0.30 from the
+series resistance of the pad protection and S_ser. In twenty mismatch samples
+at tt (``make trim-yield`` on commit 8bfd489) the trimmed corners differ by
+0.33 to 2.18 %, and the codes by at most two.
+
+
+Recovery
+--------
+
+The plot shows OUTP at ff_hot around one biphasic pulse, less its level
+before the pulse, at the code that the trim search finds for that corner.
+The short spikes at the pulse's edges and at the start and end of RECONNECT
+stay within 27.4 mV, against the 200 mV that the specification allows, and
+1 ms after blanking OUTP is 1.36 mV from its earlier level (32.3 uV at the
+input).
+
+.. image:: plots/recovery.png
 
 Pad protection
 --------------
@@ -244,6 +387,37 @@ IOVDD. A negative zap is carried from VSS by the pad cell's DCNDiode to
 GUARD and then by the junction from GUARD to PAD. The n-well of that second
 junction is PAD, and its junction to the substrate is not modelled by the
 kit, so its reverse current is not in the leakage figures.
+
+Layout
+------
+
+The OTA, the feedback transconductor and the capacitor array are drawn from
+the kit's PCells by layout/core.py, and each passes DRC and LVS in its own
+configuration (signoff/ota.toml, fb_gm.toml, cap_array.toml).
+
+.. image:: ota.png
+
+.. image:: fb_gm.png
+
+.. image:: cap_array.png
+
+Not verified
+------------
+
+- ESD robustness is not simulated (see Pad protection).
+- The channel at transistor level with the kit's logic cells: the whole
+  channel runs the synthesised sequencer in Icarus, and the kit's cells at
+  transistor level only as buffers on the switch lines. The sequencer's
+  timing comes from the stock flow instead.
+- Noise is from .noise, which has no periodic analysis, so the noise of the
+  clocked sequencer and of switch charge is not included.
+- Mismatch is drawn at tt (and at ff_hot for recovery). At ss_cold, two of
+  ten supply-rejection samples found no operating point in a one-off run
+  (design review, S-10).
+- The recovery, function and power benches were not run at the crossings.
+- The layouts of pad_guard, esd_in, blank_sw, trim_div, bias, buffer and
+  mux_tg are not drawn; those blocks are simulated from their schematics with
+  estimated wire loads.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of

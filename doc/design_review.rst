@@ -11,8 +11,9 @@ and the mismatch runs added S-9 and S-10. Each line names the run
 that shows it closed, or states why it is still open.
 
 Unless a line says otherwise, figures come from ``signoff run
-signoff/shoal_front.toml -j 8`` on commit 5727e77 (the run that the README
-and the datasheet quote), in which ota, fb_gm and cap_array are simulated
+signoff/shoal_front.toml -j 8`` on commit 5727e77 (the last run before the
+pad guard and the model; the README and the datasheet quote the later
+sign-off run of commit ac4c724), in which ota, fb_gm and cap_array are simulated
 from their extracted netlists (Magic, with their wiring capacitance) and
 every other block from its schematic. Signoff labels such rows "met on the
 schematic", since the core is not extracted whole. Earlier figures in a line

@@ -48,8 +48,9 @@ Parameters
 
 The bench simulates the blocks through the sign-off header and netlist, so the drawn blocks
 (OTA, transconductor, capacitor array) are their extracted netlists. Every parameter is taken
-at 27 C and 1.2 V (the trim point), at the corner's own supply and temperature, and at 0 and
-70 C with 1.08 and 1.32 V for the trim yield.
+at 27 C and 1.2 V (the trim point) and at the corner's own supply and temperature. Under
+``make trim-yield`` (MODEL_HELD_CONDITIONS=all) it is also taken at 0 and 70 C with 1.08 and
+1.32 V, where the yield holds each trimmed part.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +81,14 @@ hints sometimes finds a second state with REF tens of millivolts off, so the blo
 solves with the filter bypassed (FAST high), starts the filter node from REF's source, and
 checks that REF lies within 20 mV of it. The divider is swept on its own for the same
 reason.
+
+Against the trim bench's corners at codes 0, 16 and 31 (datasheet, High-pass
+corner and trim), the model's corner at 27 C and 1.2 V is about 2 % high at code 0, within
+0.4 % at code 16 and about 3 % low at code 31 on every process (sign-off run
+of commit ac4c724), so the transistors' corner rises a little faster with the
+code than the model's. The cause has not been found; the divider alone is
+linear to 0.16 of a step. Near the trimmed codes the two agree
+within about 1 %, which is what the agreement row judges.
 
 The model leaves out the pad node's capacitance and the guard junctions, the OTA's output load,
 and the dependence of the transconductor's shape on the code. The trim bench and the model

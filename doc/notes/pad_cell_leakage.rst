@@ -59,6 +59,15 @@ substrate, which the kit does not model, so its reverse current is not in
 these figures. When the block is drawn, that well must be kept to the
 junction's own area so that the current stays small.
 
+With the pad cell in the macro, the whole-channel benches first held IOVDD at
+3.3 V while VDD ramped from zero. The operating point at the start of the
+ramp then had no solution at ss_cold, and the pad cell's diode stalled the
+transient 4 us into the ramp at ff_hot, so function and startup gave no
+figure there (sign-off run of commit 7f92bfa). IOVDD now ramps with VDD in
+the fixture, and both benches pass at every corner (sign-off run of commit
+ac4c724: start-up 0.040, 0.081 and 0.027 ms, gain from tissue to bus 33.32,
+33.27 and 33.35 dB at tt, ss_cold and ff_hot).
+
 Status
 ------
 
