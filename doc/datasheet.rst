@@ -354,7 +354,10 @@ By source, the model's noise at ff_hot is 3.72 uVrms from the OTA, 2.42 from
 the transconductor, 1.75 from the electrode, 0.64 from REF and 0.30 from the
 series resistance of the pad protection and S_ser. In twenty mismatch samples
 at tt (``make trim-yield`` on commit 8bfd489) the trimmed corners differ by
-0.33 to 2.18 %, and the codes by at most two.
+0.33 to 2.18 %, and the codes by at most two. With every block from its
+schematic (the schematic run of commit c54c565 in the README) the difference
+is at most 3.91 %, at ff_hot, where the model finds code 6 and the
+transistors code 7.
 
 
 Recovery
