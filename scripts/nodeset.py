@@ -148,18 +148,36 @@ def block_paths(top="afe", path="xdut"):
     return paths
 
 
-def schematic_nets(cell, folder=ROOT / "cells"):
-    """The nets of a cell's schematic: its ports and every device terminal, in lower case."""
-    nets = set()
-    for line in (folder / f"{cell}.sp").read_text().splitlines():
+def netlist_nets(text):
+    """The nets of each subcircuit in a netlist: its ports and device terminals, in lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nets, current = {}, None
+    for line in lines:
         words = [word.lower() for word in line.split() if "=" not in word]
         if not words or words[0].startswith("*"):
             continue
         if words[0] == ".subckt":
-            nets.update(words[2:])
-        elif words[0][0] in "xmrcdv":
-            nets.update(words[1:-1])
+            current = nets.setdefault(words[1], set())
+            current.update(words[2:])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xmrcdvlqebgfhij":
+            current.update(words[1:-1])
     return nets
+
+
+def schematic_nets(cell, folder=ROOT / "cells"):
+    """The nets of a cell's schematic: its ports and every device terminal, in lower case."""
+    text = (folder / f"{cell}.sp").read_text()
+    nets = netlist_nets(text)
+    if cell not in nets:
+        raise ValueError(f"{folder / (cell + '.sp')} defines no subcircuit {cell}")
+    return nets[cell]
 
 
 def committed_hints(path):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hpcorner import ResponseError, highpass_corner, read_response  # noqa: E402
+from nodeset import block_paths, netlist_nets  # noqa: E402
 
 BITS = 5
 NOMINAL_CODE = 10
@@ -196,29 +197,6 @@ def read_hints(path=HINTS, vdd=TRIM_VDD):
     return hints
 
 
-def netlist_nets(text):
-    """The nets of each subcircuit in a netlist: its ports and device terminals, in lower case."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    nets, current = {}, None
-    for line in lines:
-        words = [word.lower() for word in line.split() if "=" not in word]
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = nets.setdefault(words[1], set())
-            current.update(words[2:])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xmrcdvlqebgfhij":
-            current.update(words[1:-1])
-    return nets
-
-
 def hints_in_netlist(hints, texts, paths, log=None):
     """The hints whose node exists: a net of the cell that its instance path names in paths.
 
@@ -243,7 +221,6 @@ def hints_in_netlist(hints, texts, paths, log=None):
 
 def present_hints(hints, netlist, log=None):
     """The committed hints whose nets the simulated netlist and the composite cells still have."""
-    from nodeset import block_paths
     texts = [Path(netlist).read_text()] + [(ROOT / "cells" / f"{cell}.sp").read_text() for cell in ("preamp", "afe")]
     return hints_in_netlist(hints, texts, block_paths(), log)
 

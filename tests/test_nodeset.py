@@ -35,6 +35,12 @@ def test_a_missing_cell_fails(tmp_path):
         nodeset.schematic_nets("missing_cell", tmp_path)
 
 
+def test_a_cell_file_without_its_subcircuit_fails(tmp_path):
+    (tmp_path / "demo.sp").write_text(CELL.replace("demo", "other"))
+    with pytest.raises(ValueError, match="no subcircuit demo"):
+        nodeset.schematic_nets("demo", tmp_path)
+
+
 def test_block_paths_name_their_cells():
     paths = nodeset.block_paths()
     assert paths["xdut"] == "afe"
