@@ -20,23 +20,27 @@ def environment():
     return header, netlist, Path(folder)
 
 
-def read_columns(path, count):
-    """Rows of count floats from an ngspice wrdata file."""
+def read_columns(path, count, minimum=1):
+    """Rows of count finite floats from an ngspice wrdata file, at least minimum of them."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
+        words = line.split()
+        if not words:
             continue
         try:
-            values = [float(word) for word in line.split()]
+            values = [float(word) for word in words]
+            got = f"{len(values)} numbers"
         except ValueError:
-            values = []
+            values, got = [], "text"
         if len(values) != count:
-            raise ValueError(f"{path}:{number}: expected {count} numbers, got {line.strip()!r}")
+            raise ValueError(f"{path}:{number}: expected {count} numbers, got {got}: {line.strip()[:60]!r}")
         if not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: bad values {line.strip()!r}")
+            raise ValueError(f"{path}:{number}: value that is not finite: {line.strip()[:60]!r}")
         rows.append(values)
     if not rows:
         raise ValueError(f"{path}: no data")
+    if len(rows) < minimum:
+        raise ValueError(f"{path}: {len(rows)} rows of data, at least {minimum} expected")
     return rows
 
 

@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_RUN = ROOT / "build" / "signoff" / "shoal_front"
 DEFAULT_OUT = ROOT / "doc" / "plots"
@@ -54,23 +57,11 @@ def text_of(path):
 
 def read_columns(path, count, minimum=2):
     """Rows of count finite numbers, as from ngspice's wrdata."""
-    rows = []
-    for number, line in enumerate(text_of(path).splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if len(values) != count:
-            raise InputError(f"{path}:{number}: {len(values)} numbers, expected {count}")
-        if not all(map(math.isfinite, values)):
-            raise InputError(f"{path}:{number}: value that is not finite: {line.strip()[:60]!r}")
-        rows.append(values)
-    if len(rows) < minimum:
-        raise InputError(f"{path}: {len(rows)} rows of data, at least {minimum} expected")
-    return np.array(rows)
+    text_of(path)
+    try:
+        return np.array(block_bench.read_columns(path, count, minimum))
+    except (OSError, ValueError) as error:
+        raise InputError(str(error)) from None
 
 
 def sweep_of(path, freq):
