@@ -209,28 +209,21 @@ def test_startup_fast_step_sign(fstep, expected, tmp_path):
     assert startup_figure(tmp_path, "fast_step_mv", fstep=fstep) == pytest.approx(expected, abs=0.002)
 
 
-def test_startup_missing_fast_edge_fails(tmp_path):
-    circuit = edited(stub("startup"), "VFAST fast 0 PWL(0 0 20u 1.2 0.35m 1.2 0.3501m 0)", "VFAST fast 0 DC 0")
-    run = simulate("startup", circuit, tmp_path)
-    refuses(run, "fast_step_mv")
-
-
-def test_startup_missing_outp_fails(tmp_path):
-    circuit = edited(stub("startup"), "VOUTP outp 0", "VOUTP outq 0")
-    run = simulate("startup", circuit, tmp_path)
-    refuses(run, "settle_ms")
+# each figure refuses when its signal is missing from the stub
+@pytest.mark.parametrize("old, new, figure", [
+    ("VFAST fast 0 PWL(0 0 20u 1.2 0.35m 1.2 0.3501m 0)", "VFAST fast 0 DC 0", "fast_step_mv"),
+    ("VOUTP outp 0", "VOUTP outq 0", "settle_ms"),
+    ("VGUARD guard 0", "VGUARD grd 0", "guard_settle_ms"),
+], ids=["fast edge", "outp", "guard"])
+def test_startup_missing_signal_fails(old, new, figure, tmp_path):
+    run = simulate("startup", edited(stub("startup"), old, new), tmp_path)
+    refuses(run, figure)
 
 
 # GUARD crosses 10 mV below REF 0.928 of the way from 20 us to tguard, read on a step of at most 5 us
 @pytest.mark.parametrize("tguard, expected", [("0.1m", 0.0942), ("2m", 1.857)])
 def test_startup_guard_settling(tguard, expected, tmp_path):
     assert startup_figure(tmp_path, "guard_settle_ms", tguard=tguard) == pytest.approx(expected, abs=0.006)
-
-
-def test_startup_missing_guard_fails(tmp_path):
-    circuit = edited(stub("startup"), "VGUARD guard 0", "VGUARD grd 0")
-    run = simulate("startup", circuit, tmp_path)
-    refuses(run, "guard_settle_ms")
 
 
 # leak
