@@ -104,31 +104,17 @@ ANALYSES = [
 
 # The bias block's reference filter node of some TOhm sent sweeps of the whole block deck at
 # 0 C into a second state (REF near 0.05 to 0.29 V, little tail current) at several codes, so
-# the divider is swept on its own, from the unit current and REF of the block run.
+# the divider is swept on its own: the circuit of the divider bench, fed with the unit current
+# and REF of the block run.
+DIVIDER_BENCH = ROOT / "benches" / "divider.sp"
+DIVIDER_SOURCES = {"IUNIT iunit 0 DC 2n": "IUNIT iunit 0 DC {iunit}", "VREF ref 0 DC 0.35": "VREF ref 0 DC {ref}"}
 DIVIDER = """\
 Trim divider over every code
 .include "{header}"
 .include "{netlist}"
 .param vdd={vdd}
 
-VSUP vdd 0 DC {{vdd}}
-IUNIT iunit 0 DC {iunit}
-VREF ref 0 DC {ref}
-
-* trim bits of the code on VCODE, as logic levels that follow the supply
-* The code sits half a step above the integer, so that floor() never meets a rounding edge.
-VCODE code 0 DC 0.5
-BT0 t0 0 V = v(vdd) * (floor(v(code)) - 2 * floor(v(code) / 2))
-BT1 t1 0 V = v(vdd) * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
-BT2 t2 0 V = v(vdd) * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
-BT3 t3 0 V = v(vdd) * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
-BT4 t4 0 V = v(vdd) * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
-
-* divider into the transconductor, OUT held at REF
-XDIV iunit t0 t1 t2 t3 t4 tail_div vdd 0 trim_div
-VTAIL tail_div tail DC 0
-XGM ref ref gm_out tail vdd 0 fb_gm
-VGMX gm_out ref DC 0
+{circuit}
 {hints}
 
 .control
@@ -138,6 +124,22 @@ wrdata {prefix}_divider.txt i(vtail) v(ref)
 .endc
 .end
 """
+
+
+def divider_circuit(text, iunit, ref):
+    """The divider bench's circuit, from VSUP to its control block, with the block run's IUNIT and REF."""
+    lines = text.splitlines()
+    try:
+        circuit = "\n".join(lines[next(index for index, line in enumerate(lines) if line.startswith("VSUP ")):
+                                  lines.index(".control")])
+    except (StopIteration, ValueError):
+        raise ValueError("the divider bench has no VSUP line or no control block") from None
+    for old, new in DIVIDER_SOURCES.items():
+        if circuit.count(old) != 1:
+            raise ValueError(f"the divider bench has no single line {old!r}")
+        circuit = circuit.replace(old, new.format(iunit=iunit, ref=ref))
+    return circuit.rstrip()
+
 
 OUTPUTS = ["gm", "ota", "series", "x_load", "c1", "cf", "cx", "supply", "ota_noise", "gm_noise", "ref_noise"]
 
@@ -289,8 +291,8 @@ def block_condition(folder, header, netlist, temp_c, vdd, hints, log):
         raise ValueError(f"the block run wrote no {', '.join(missing)}")
 
     # divider alone, fed as in the block run
-    divider = DIVIDER.format(header=header, netlist=netlist, vdd=vdd, temp=temp_c, iunit=f"{figures['iunit_a']:.6e}",
-                             ref=f"{figures['ref_v']:.6f}", prefix=prefix,
+    circuit = divider_circuit(DIVIDER_BENCH.read_text(), f"{figures['iunit_a']:.6e}", f"{figures['ref_v']:.6f}")
+    divider = DIVIDER.format(header=header, netlist=netlist, vdd=vdd, temp=temp_c, circuit=circuit, prefix=prefix,
                              hints="\n".join(f".nodeset {name}={value:.6g}" for name, value in
                                              sorted(block_hint_values(hints, ("v(xdiv.", "v(xgm.", "v(tail"),
                                                                       "v(xdiv.").items())))

@@ -265,6 +265,21 @@ def test_ripple_source_in_the_supply(monkeypatch):
         model_bench.transistor_deck("header", "netlist", [], {})
 
 
+def test_divider_sweep_uses_the_divider_bench():
+    print("model: the divider sweep is the divider bench's circuit with the block run's IUNIT and REF")
+    bench = model_bench.DIVIDER_BENCH.read_text()
+    circuit = model_bench.divider_circuit(bench, "2.1e-09", "0.351")
+    assert "IUNIT iunit 0 DC 2.1e-09" in circuit and "VREF ref 0 DC 0.351" in circuit
+    assert "DC 2n" not in circuit and "DC 0.35\n" not in circuit
+    assert "XDIV iunit t0 t1 t2 t3 t4 tail_div vdd 0 trim_div" in circuit
+    assert circuit.startswith("VSUP ") and ".control" not in circuit
+    for damage in (bench.replace("IUNIT iunit 0 DC 2n", "IUNIT iunit 0 DC 1n"),
+                   bench.replace("VCODE code", "VREF ref 0 DC 0.35\nVCODE code"),
+                   bench.replace(".control", "* no control")):
+        with pytest.raises(ValueError):
+            model_bench.divider_circuit(damage, "2.1e-09", "0.351")
+
+
 def test_block_run_at_the_wrong_temperature():
     print("model: a block run whose analyses ran at the header's temperature")
     log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
