@@ -22,7 +22,6 @@ from trim import (NOMINAL_CODE, TRIM_TEMP, TRIM_VDD, Bench, MonotonicityError, N
 EXTREMES = [(0.0, 1.08), (0.0, 1.32), (70.0, 1.08), (70.0, 1.32)]
 PARAMETER_FILE = "model_params.json"
 CURVE_FILE = "model_curve.txt"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
 SWEEP = "dec 20 1 100k"
 
@@ -166,8 +165,8 @@ def read_density(path, frequency):
     return values
 
 
-def read_figures(text, names):
-    found = {name: float(value) for name, value in FIGURE.findall(text)}
+def required_figures(found, names):
+    """The figures that ngspice printed, each of names present and finite."""
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
         raise ValueError(f"block run printed no {', '.join(missing)}")
@@ -283,9 +282,8 @@ def block_condition(folder, header, netlist, temp_c, vdd, hints, log):
             lines += bench.analyse([command.format(sweep=SWEEP, prefix=prefix) for command in commands])
     finally:
         spice.close()
-    text = "\n".join(lines)
-    check_temperature(text, temp_c)
-    figures = read_figures(text, ["tail_nominal", "ref_v", "iunit_a"])
+    check_temperature("\n".join(lines), temp_c)
+    figures = required_figures(spice.figures(lines), ["tail_nominal", "ref_v", "iunit_a"])
     missing = [path.name for path in outputs if not path.exists()]
     if missing:
         raise ValueError(f"the block run wrote no {', '.join(missing)}")

@@ -253,7 +253,9 @@ def test_block_files_garbled_or_missing(tmp_path):
 
 def test_block_figures_missing():
     with pytest.raises(ValueError):
-        model_bench.read_figures("iunit_a = 2e-9\nref_v = nan\n", ["iunit_a", "ref_v"])
+        model_bench.required_figures({"iunit_a": 2e-9, "ref_v": float("nan")}, ["iunit_a", "ref_v"])
+    with pytest.raises(ValueError):
+        model_bench.required_figures({"iunit_a": 2e-9}, ["iunit_a", "ref_v"])
 
 
 def test_ripple_source_in_the_supply(monkeypatch):
