@@ -243,6 +243,9 @@ by the lowest allowed gain (42.2), so it is pessimistic by about 1 dB. The
 noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's mirrors,
 the transconductor and the input pair each add more than at tt
 (doc/notes/ota_noise.rst).
+The midband gain sits 0.08 dB above the capacitor ratio because the
+transconductor's current lags at 1 kHz, and four fifths of the power is the
+OTA's current, which the noise row sets (doc/notes/gain_and_power_margin.rst).
 
 .. image:: plots/gain.png
 
