@@ -398,8 +398,9 @@ Layout
 ------
 
 The OTA, the feedback transconductor and the capacitor array are drawn from
-the kit's PCells by layout/core.py, and each passes DRC and LVS in its own
-configuration (signoff/ota.toml, fb_gm.toml, cap_array.toml).
+the kit's PCells, each by a short script of its own in layout/, and each
+passes DRC and LVS in its own configuration (signoff/ota.toml, fb_gm.toml,
+cap_array.toml).
 
 .. image:: ota.png
 

@@ -1,4 +1,4 @@
-# Core layout: the GDS of each drawn block from layout/core.py, and its picture in doc/
+# Block layouts: the GDS of each drawn block from its own script in layout/, and its picture in doc/
 
 LAYOUT_BUILD := build/layout
 LAYOUT_BLOCKS := cap_array fb_gm ota
@@ -7,8 +7,8 @@ LAYOUT_BLOCKS := cap_array fb_gm ota
 
 layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 
-$(LAYOUT_BUILD)/%.gds: layout/core.py | setup
-	$(PYTHON) layout/core.py $* --out $(LAYOUT_BUILD)
+$(LAYOUT_BUILD)/%.gds: layout/%.py layout/kit.py | setup
+	$(PYTHON) layout/$*.py --out $(LAYOUT_BUILD)
 
 # committed pictures; rerun after a layout change
 layout-png: $(LAYOUT_BLOCKS:%=doc/%.png)

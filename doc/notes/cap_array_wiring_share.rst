@@ -4,7 +4,7 @@ Wiring share of the capacitor array
 Failure
 -------
 
-The first draw of ``cap_array`` (``layout/core.py``) passed DRC and LVS,
+The first draw of ``cap_array`` (``layout/cap_array.py``) passed DRC and LVS,
 but its wiring did not add to C1 and CF in the ratio of 50 to 1. Magic found
 154 fF from X to TOP besides C1, 0.77% of C1, and 2.07 fF from X to OUTP,
 0.52% of CF. C1/CF read 50.12 instead of 50. That is inside 49.5 to 50.5, but

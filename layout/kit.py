@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Kit PCells and drawing helpers for the block layouts."""
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# GDS (layer, datatype) of the kit; labels use datatype 25
+GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
+LABEL = 25
+
+# Run by KLayout: one PCell of the SG13_dev library into one GDS file.
+GENERATOR = """\
+import json
+import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+pcell = layout.create_cell(pcell_name, "SG13_dev", json.loads(pcell_params))
+if pcell is None or pcell.bbox().empty():
+    raise RuntimeError("SG13_dev drew no " + pcell_name)
+# a plain copy of the variant, so that the file holds one static cell
+cell = layout.create_cell(cell_name)
+cell.copy_tree(pcell)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+options.select_cell(cell.cell_index())
+layout.write(out_path, options)
+"""
+
+
+def kit_pcell(library, name, params, folder):
+    """Generate the PCell `name` with `params` (strings such as '16.27u') and add it to library as a gdstk cell."""
+    if "PDK_ROOT" not in os.environ:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    tag = "_".join(f"{key}{value}" for key, value in sorted(params.items())).replace(".", "p")
+    cell_name = f"{name}_{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    script, out = folder / "pcell.py", folder / f"{cell_name}.gds"
+    script.write_text(GENERATOR)
+    out.unlink(missing_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit), PYTHONPYCACHEPREFIX=str(folder.resolve() / "pycache"))
+    defines = {"pcell_name": name, "pcell_params": json.dumps(params), "cell_name": cell_name, "out_path": str(out)}
+    command = ["klayout", "-zz", *(word for key, value in defines.items() for word in ("-rd", f"{key}={value}")), "-r", str(script)]
+    done = subprocess.run(command, env=env, capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        raise RuntimeError(f"KLayout did not generate {cell_name}:\n{done.stdout}{done.stderr}")
+    cell = next((one for one in gdstk.read_gds(str(out)).cells if one.name == cell_name), None)
+    if cell is None or not cell.polygons:
+        raise RuntimeError(f"{out} holds no shapes of {cell_name}")
+    library.add(cell)
+    return cell
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=LABEL))
+
+
+def main(name, draw):
+    """Draw one block with draw(library, pcell_folder) and write OUT/name.gds."""
+    parser = argparse.ArgumentParser(description=f"Layout of {name}.")
+    parser.add_argument("--out", type=Path, default=Path("build/layout"))
+    args = parser.parse_args()
+    try:
+        library = gdstk.Library(name=name)
+        draw(library, args.out / "pcells" / name)
+        path = args.out / f"{name}.gds"
+        library.write_gds(str(path))
+    except (OSError, RuntimeError) as error:
+        sys.exit(f"layout: {error}")
+    print(f"layout: wrote {path}")

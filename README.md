@@ -148,7 +148,7 @@ psrr, hp_corner, recovery) in `PLOTS`.
 | benches | ngspice decks of the sign-off rows, and the d_cosim wrapper of the sequencer |
 | scripts | gm/ID tables, synthesis and conversion of the sequencer, the trim, recovery and model benches, the trim yield, the operating-point hints, the drawn blocks' benches, the merging of extracted fingers and the datasheet plots |
 | model | the Python model of the channel (doc/model.rst) |
-| layout | the gdstk script that draws ota, fb_gm and cap_array from the kit's PCells |
+| layout | one gdstk script a drawn block (ota, fb_gm, cap_array) and kit.py, which places the kit's PCells and draws vias and pins |
 | flow | the stock OpenROAD flow on the sequencer |
 | tests | pytest tests, Icarus benches of the sequencer, and their inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
