@@ -15,6 +15,7 @@ METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
 LABEL = 25
+PADS = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4), VIA4: (METAL4, METAL5)}
 
 # Run by KLayout: one PCell of the SG13_dev library into one GDS file.
 GENERATOR = """\
@@ -65,6 +66,32 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=LABEL))
+
+
+def via(cell, layer, x, y):
+    rect(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in PADS[layer]:
+        rect(cell, metal, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def column_via(cell, column, y):
+    # Metal1 of a source or drain column is 0.16 wide, so its pad stays on the diffusion
+    rect(cell, METAL1, column + 0.02, y - 0.195, column + 0.28, y + 0.195)
+    rect(cell, VIA1, column + 0.055, y - 0.095, column + 0.245, y + 0.095)
+    rect(cell, METAL2, column - 0.045, y - 0.195, column + 0.345, y + 0.195)
+
+
+def gate_bar(cell, x0, x1, edge, side):
+    # poly across the finger ends beyond the diffusion edge, contacted along its length
+    near, far = edge + side * 0.18, edge + side * 1.0
+    rect(cell, GATPOLY, x0, min(near, far), x1, max(near, far))
+    count = int((x1 - x0 - 0.4 + 0.2) / 0.36)
+    first = (x0 + x1) / 2 - (count * 0.36 - 0.2) / 2
+    cy = edge + side * 0.67
+    for n in range(count):
+        rect(cell, CONT, first + 0.36 * n, cy - 0.08, first + 0.36 * n + 0.16, cy + 0.08)
+    rect(cell, METAL1, first - 0.05, cy - 0.13, first + count * 0.36 - 0.15, cy + 0.13)
+    return cy
 
 
 def main(name, draw):

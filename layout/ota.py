@@ -2,8 +2,8 @@
 """Layout of the preamplifier OTA."""
 import gdstk
 
-from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKOX, TOPMETAL1, TOPVIA1, VIA1,
-                 VIA2, VIA3, VIA4, kit_pcell, label, main, rect)
+from kit import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKOX, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
+                 VIA4, column_via, gate_bar, kit_pcell, label, main, rect, via)
 
 
 def ota(library, folder):
@@ -30,30 +30,6 @@ def ota(library, folder):
     """
     top = gdstk.Cell("ota")
     library.add(top)
-    pads = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4), VIA4: (METAL4, METAL5)}
-
-    def via(layer, x, y):
-        rect(top, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal in pads[layer]:
-            rect(top, metal, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-
-    def column_via(column, y):
-        # Metal1 of a source or drain column is 0.16 wide, so its pad stays on the diffusion
-        rect(top, METAL1, column + 0.02, y - 0.195, column + 0.28, y + 0.195)
-        rect(top, VIA1, column + 0.055, y - 0.095, column + 0.245, y + 0.095)
-        rect(top, METAL2, column - 0.045, y - 0.195, column + 0.345, y + 0.195)
-
-    def gate_bar(x0, x1, edge, side):
-        # poly across the finger ends beyond the diffusion edge, contacted along its length
-        near, far = edge + side * 0.18, edge + side * 1.0
-        rect(top, GATPOLY, x0, min(near, far), x1, max(near, far))
-        count = int((x1 - x0 - 0.4 + 0.2) / 0.36)
-        first = (x0 + x1) / 2 - (count * 0.36 - 0.2) / 2
-        cy = edge + side * 0.67
-        for n in range(count):
-            rect(top, CONT, first + 0.36 * n, cy - 0.08, first + 0.36 * n + 0.16, cy + 0.08)
-        rect(top, METAL1, first - 0.05, cy - 0.13, first + count * 0.36 - 0.15, cy + 0.13)
-        return cy
 
     def columns(x, pitch, count):
         return [x + pitch * k for k in range(count + 1)]
@@ -69,7 +45,7 @@ def ota(library, folder):
     for k, role in enumerate(order):
         x = k * unit_pitch
         top.add(gdstk.Reference(unit, (x, unit_bottom)))
-        strip = gate_bar(x + 0.34, x + 10.34, unit_top, 1)
+        strip = gate_bar(top, x + 0.34, x + 10.34, unit_top, 1)
 
         # take the source down to the tie
         rect(top, METAL1, x, 0.5, x + 0.3, unit_bottom + 0.3)
@@ -82,9 +58,9 @@ def ota(library, folder):
 
         # raise the gate and the drain to their rails
         rect(top, METAL1, x + 5.19, strip - 0.13, x + 5.49, rails[gates[role]] + 0.2)
-        via(VIA1, x + 5.34, rails[gates[role]])
+        via(top, VIA1, x + 5.34, rails[gates[role]])
         rect(top, METAL1, x + 10.38, unit_top - 0.3, x + 10.68, rails[drains[role]] + 0.2)
-        via(VIA1, x + 10.53, rails[drains[role]])
+        via(top, VIA1, x + 10.53, rails[drains[role]])
 
     for y in rails.values():
         rect(top, METAL2, 0, y - 0.3, row_end, y + 0.3)
@@ -105,22 +81,22 @@ def ota(library, folder):
     rect(top, TOPMETAL1, cap_x + 81.0, out_y - 1.0, cap_x + 84.64, out_y + 1.0)
     rect(top, METAL5, cap_x + 83.04, out_y - 0.6, cap_x + 84.44, out_y + 0.6)
     rect(top, TOPVIA1, cap_x + 83.44, out_y - 0.21, cap_x + 83.86, out_y + 0.21)
-    via(VIA4, cap_x + 84.14, out_y)
+    via(top, VIA4, cap_x + 84.14, out_y)
     rect(top, METAL4, cap_x + 83.9, out_y - 0.4, out_x + 0.2, out_y + 0.4)
-    via(VIA3, out_x, out_y)
+    via(top, VIA3, out_x, out_y)
 
     # stand the zero resistor at the left end of the row, from the tie up to ncl on Metal4
     resistor = kit_pcell(library, "rppd", {"w": "1u", "l": "58u", "b": "0"}, folder)
     top.add(gdstk.Reference(resistor, (-4.5, 3.0)))
     rect(top, METAL1, -4.48, 0.5, -3.52, 2.87)
     rect(top, METAL1, -4.48, 61.08, -3.52, 61.48)
-    via(VIA1, -4.2, 61.28)
-    via(VIA2, -3.8, 61.28)
-    via(VIA3, -4.2, 61.28)
+    via(top, VIA1, -4.2, 61.28)
+    via(top, VIA2, -3.8, 61.28)
+    via(top, VIA3, -4.2, 61.28)
     rect(top, METAL2, -4.5, 61.08, -3.5, 61.48)
     rect(top, METAL3, -4.5, 61.08, -3.5, 61.48)
     rect(top, METAL4, -4.5, 60.9, cap_x + 1.1, 61.7)
-    via(VIA4, cap_x + 0.9, 61.3)
+    via(top, VIA4, cap_x + 0.9, 61.3)
 
     # place the input pair, 34 units of two 25 um fingers in each row, sources shared
     pair = kit_pcell(library, "pmosHV", {"w": "50u", "l": "0.55u", "ng": "2"}, folder)
@@ -139,15 +115,15 @@ def ota(library, folder):
             if role == "d":
                 # gate the left dummy on the outer edge and the right one on the inner edge, tied to their own columns
                 side = outer if i == 0 else -outer
-                strip = gate_bar(x + 0.34, x + 1.82, y + (25 if side > 0 else 0), side)
+                strip = gate_bar(top, x + 0.34, x + 1.82, y + (25 if side > 0 else 0), side)
                 edge = y + (25 if side > 0 else 0)
                 rect(top, METAL1, x + 0.02, min(strip, edge) - 0.13, x + 1.21, max(strip, edge) + 0.13)
                 continue
             side = edges[name, role]
-            strips[name, role] = gate_bar(x + 0.34, x + 1.82, y + (25 if side > 0 else 0), side)
-            column_via(x + 0.93, y + (12.8 if role == "A" else 22.3))
+            strips[name, role] = gate_bar(top, x + 0.34, x + 1.82, y + (25 if side > 0 else 0), side)
+            column_via(top, x + 0.93, y + (12.8 if role == "A" else 22.3))
         for x in xs + [xs[-1] + pair_pitch]:
-            column_via(x, y + 3.3)
+            column_via(top, x, y + 3.3)
 
         # run the tail, d1 and d2 rails across the row
         rect(top, METAL2, xs[0] - 0.1, y + 3.0, tail_x + 0.3, y + 3.6)
@@ -160,7 +136,7 @@ def ota(library, folder):
         inm, inp = strips[name, "B"], strips[name, "A"]
         rect(top, METAL1, pair_x - 2.0, inm - 0.13, xs[last_b] + 1.57, inm + 0.13)
         rect(top, METAL1, xs[first_a] + 0.59, inp - 0.13, pair_x + 66.45, inp + 0.13)
-        via(VIA1, pair_x + 66.2, inp)
+        via(top, VIA1, pair_x + 66.2, inp)
 
     # join the two INM strips left of the middle tie, and the INP strips on Metal2 right of the well
     inm_low, inm_high = strips["lower", "B"], strips["upper", "B"]
@@ -172,7 +148,7 @@ def ota(library, folder):
     well_tie = kit_pcell(library, "ntap1", {"w": "65.60u", "l": "1u"}, folder)
     for y in (pair_y, pair_y + 28.7, pair_y + 57.5):
         top.add(gdstk.Reference(well_tie, (pair_x - 0.3, y)))
-        via(VIA1, tail_x, y + 0.5)
+        via(top, VIA1, tail_x, y + 0.5)
     rect(top, METAL2, tail_x - 0.3, pair_y + 0.3, tail_x + 0.3, pair_y + 58.2)
     rect(top, NWELL, pair_x - 1.0, pair_y - 0.62, pair_x + 66.0, pair_y + 59.12)
     rect(top, THICKOX, pair_x - 1.0, pair_y - 0.62, pair_x + 66.0, pair_y + 59.12)
@@ -180,9 +156,9 @@ def ota(library, folder):
     # drop d1 and d2 to the mirror rails on Metal3
     upper, lower = rows["upper"][0], rows["lower"][0]
     for x, offset, rail in ((pair_x + 20.0, 12.8, "d1"), (pair_x + 43.0, 22.3, "d2")):
-        via(VIA2, x, upper + offset)
-        via(VIA2, x, lower + offset)
-        via(VIA2, x, rails[rail])
+        via(top, VIA2, x, upper + offset)
+        via(top, VIA2, x, lower + offset)
+        via(top, VIA2, x, rails[rail])
         rect(top, METAL3, x - 0.2, rails[rail] - 0.2, x + 0.2, upper + offset + 0.2)
 
     # place the cascodes right of the pair, on their own substrate tie
@@ -193,19 +169,19 @@ def ota(library, folder):
     nbc_line = cascode_bottom + 15 + 0.67
     for x, source, drain in ((72.0, "n5", "d7"), (108.0, "n6", "OUT")):
         top.add(gdstk.Reference(cascode, (x, cascode_bottom)))
-        gate_bar(x + 0.34, x + 13.76, cascode_bottom + 15, 1)
+        gate_bar(top, x + 0.34, x + 13.76, cascode_bottom + 15, 1)
         spots = columns(x, 1.38, 10)
         for column in spots[0::2]:
-            column_via(column, cascode_bottom + 0.8)
+            column_via(top, column, cascode_bottom + 0.8)
         for column in spots[1::2]:
-            column_via(column, cascode_bottom + 13.5)
+            column_via(top, column, cascode_bottom + 13.5)
         rect(top, METAL2, x - 0.1, cascode_bottom + 0.5, x + 14.2, cascode_bottom + 1.1)
         rect(top, METAL2, x + 1.2, cascode_bottom + 13.2, x + 13.0 if drain == "d7" else out_x + 0.3, cascode_bottom + 13.8)
 
         # drop the source strap to its mirror rail on Metal3
         drop = x + 7.7
-        via(VIA2, drop, cascode_bottom + 0.8)
-        via(VIA2, drop, rails[source])
+        via(top, VIA2, drop, cascode_bottom + 0.8)
+        via(top, VIA2, drop, rails[source])
         rect(top, METAL3, drop - 0.2, rails[source] - 0.2, drop + 0.2, cascode_bottom + 1.0)
     rect(top, METAL1, 71.9, nbc_line - 0.13, 140.2, nbc_line + 0.13)
 
@@ -214,26 +190,26 @@ def ota(library, folder):
     short = kit_pcell(library, "nmosHV", {"w": "6u", "l": "1u", "ng": "1"}, folder)
     for x in (90.0, 127.0):
         top.add(gdstk.Reference(long, (x, cascode_bottom)))
-        strip = gate_bar(x + 0.34, x + 10.34, cascode_bottom + 1.25, 1)
+        strip = gate_bar(top, x + 0.34, x + 10.34, cascode_bottom + 1.25, 1)
         rect(top, METAL1, x + 5.19, strip - 0.13, x + 5.49, nbc_line + 0.13)
         rect(top, METAL1, x, cascode_tie + 0.5, x + 0.3, cascode_bottom + 0.3)
         rect(top, METAL1, x + 10.38, cascode_bottom + 0.1, x + 12.3, cascode_bottom + 0.4)
         top.add(gdstk.Reference(short, (x + 12.0, cascode_bottom)))
-        strip = gate_bar(x + 12.34, x + 13.34, cascode_bottom + 6, 1)
+        strip = gate_bar(top, x + 12.34, x + 13.34, cascode_bottom + 6, 1)
         if x < 100:
             # XMB2 is a diode: gate strip and drain both up to nbc
             rect(top, METAL1, x + 12.5, strip - 0.13, x + 13.68, strip + 0.13)
             rect(top, METAL1, x + 13.38, cascode_bottom + 5.8, x + 13.68, nbc_line + 0.13)
         else:
             rect(top, METAL1, x + 12.55, strip - 0.13, x + 12.85, nbc_line + 0.13)
-            column_via(x + 13.38, cascode_bottom + 3.5)
-            via(VIA2, x + 13.53, cascode_bottom + 4.1)
+            column_via(top, x + 13.38, cascode_bottom + 3.5)
+            via(top, VIA2, x + 13.53, cascode_bottom + 4.1)
             rect(top, METAL2, x + 13.33, cascode_bottom + 3.3, x + 13.73, cascode_bottom + 4.3)
     rect(top, THICKOX, 71.5, cascode_bottom - 0.6, 141.2, nbc_line + 0.6)
 
     # join both substrate ties to VSS on a Metal2 rail at the right edge
-    via(VIA1, 163.3, 0.5)
-    via(VIA1, 163.3, cascode_tie + 0.5)
+    via(top, VIA1, 163.3, 0.5)
+    via(top, VIA1, 163.3, cascode_tie + 0.5)
     rect(top, METAL2, 163.0, 0.3, 163.6, cascode_tie + 0.7)
 
     # place XMB1 (IB) and XMB4 and XMB5 (pc) in an arm of the VDD well above the generators
@@ -245,7 +221,7 @@ def ota(library, folder):
     bias_strips = {}
     for name, x, length in (("XMB1", 125.0, 4), ("XMB4", 134.0, 10), ("XMB5", 146.5, 1)):
         top.add(gdstk.Reference(lv[name], (x, island_bottom)))
-        bias_strips[name] = gate_bar(x + 0.34, x + 0.34 + length, island_bottom + heights[name], 1)
+        bias_strips[name] = gate_bar(top, x + 0.34, x + 0.34 + length, island_bottom + heights[name], 1)
         if name != "XMB5":
             rect(top, METAL1, x + 0.02, island_tie + 0.7, x + 0.28, island_bottom + 0.3)
 
@@ -258,18 +234,18 @@ def ota(library, folder):
 
     # take nbc from XMB1's drain down to the generators
     nbc_x = 129.53
-    column_via(129.38, island_bottom + 6.0)
-    via(VIA2, nbc_x, island_bottom + 6.6)
+    column_via(top, 129.38, island_bottom + 6.0)
+    via(top, VIA2, nbc_x, island_bottom + 6.6)
     rect(top, METAL2, nbc_x - 0.23, island_bottom + 5.8, nbc_x + 0.23, island_bottom + 6.8)
-    via(VIA1, nbc_x, nbc_line)
-    via(VIA2, nbc_x, nbc_line + 0.5)
+    via(top, VIA1, nbc_x, nbc_line)
+    via(top, VIA2, nbc_x, nbc_line + 0.5)
     rect(top, METAL2, nbc_x - 0.2, nbc_line - 0.2, nbc_x + 0.2, nbc_line + 0.7)
     rect(top, METAL3, nbc_x - 0.2, nbc_line + 0.3, nbc_x + 0.2, island_bottom + 6.8)
 
     # take pc from XMB6 up through the arm
     pc_x = 140.53
-    via(VIA1, pc_x, bias_strips["XMB4"])
-    via(VIA2, pc_x, bias_strips["XMB4"] + 0.5)
+    via(top, VIA1, pc_x, bias_strips["XMB4"])
+    via(top, VIA2, pc_x, bias_strips["XMB4"] + 0.5)
     rect(top, METAL2, pc_x - 0.2, bias_strips["XMB4"] - 0.2, pc_x + 0.2, bias_strips["XMB4"] + 0.7)
 
     # place XMT and XMB0 as two rows of 10 um fingers, sources on a tie between them, XMB0's drains in the middle
@@ -280,20 +256,20 @@ def ota(library, folder):
     for y, (fingers, diodes, side) in tail_rows.items():
         mirror = kit_pcell(library, "pmos", {"w": f"{10 * fingers}u", "l": "4u", "ng": str(fingers)}, folder)
         top.add(gdstk.Reference(mirror, (0, y)))
-        strip = gate_bar(0.34, 4.38 * fingers - 0.04, y + (10 if side > 0 else 0), side)
+        strip = gate_bar(top, 0.34, 4.38 * fingers - 0.04, y + (10 if side > 0 else 0), side)
         spots = columns(0.0, 4.38, fingers)
         for column in spots[0::2]:
             rect(top, METAL1, column + 0.02, min(y + 9.9, middle_tie + 0.5), column + 0.28, max(y + 0.1, middle_tie + 0.5))
         for j, column in enumerate(spots[1::2]):
-            column_via(column, y + (7.0 if j in diodes else 3.0))
+            column_via(top, column, y + (7.0 if j in diodes else 3.0))
         rect(top, METAL2, -0.1, y + 2.7, spots[-1] + 0.4, y + 3.3)
         rect(top, METAL2, -0.1, y + 6.7, spots[-1] + 0.4, y + 7.3)
-        via(VIA2, tail_x, y + 3.0)
-        via(VIA2, ib_x, y + 7.0)
+        via(top, VIA2, tail_x, y + 3.0)
+        via(top, VIA2, ib_x, y + 7.0)
 
         # join each gate strip to the IB line on Metal3
-        via(VIA1, ib_x, strip)
-        via(VIA2, ib_x, strip - side * 0.5)
+        via(top, VIA1, ib_x, strip)
+        via(top, VIA2, ib_x, strip - side * 0.5)
         rect(top, METAL2, ib_x - 0.2, min(strip, strip - side * 0.5) - 0.2, ib_x + 0.2, max(strip, strip - side * 0.5) + 0.2)
         if side < 0:
             ib_low = strip - side * 0.5
@@ -302,14 +278,14 @@ def ota(library, folder):
     rect(top, METAL3, ib_x - 0.2, ib_low - 0.2, ib_x + 0.2, ib_high + 0.2)
 
     # take the tail up from the pair's rail on Metal3
-    via(VIA2, tail_x, pair_y + 55.5)
+    via(top, VIA2, tail_x, pair_y + 55.5)
     rect(top, METAL3, tail_x - 0.2, pair_y + 55.3, tail_x + 0.2, row_b + 3.2)
 
     # take IB down to XMB1's gate
-    via(VIA1, 127.2, bias_strips["XMB1"])
-    via(VIA2, 127.2, bias_strips["XMB1"] + 0.5)
+    via(top, VIA1, 127.2, bias_strips["XMB1"])
+    via(top, VIA2, 127.2, bias_strips["XMB1"] + 0.5)
     rect(top, METAL2, 127.0, bias_strips["XMB1"] - 0.2, 127.4, bias_strips["XMB1"] + 0.7)
-    via(VIA2, 127.2, row_a + 7.0)
+    via(top, VIA2, 127.2, row_a + 7.0)
     rect(top, METAL3, 127.0, bias_strips["XMB1"] + 0.3, 127.4, row_a + 7.2)
 
     # place the PMOS mirror row, XM7C, XM7, XM8, XM8C, with d7 and pc gates below
@@ -318,23 +294,23 @@ def ota(library, folder):
     mirror = kit_pcell(library, "pmosHV", {"w": "270u", "l": "7u", "ng": "10"}, folder)
     for x in (5.7, 80.7):
         top.add(gdstk.Reference(mirror, (x, mirror_bottom)))
-        d7 = gate_bar(x + 0.34, x + 73.76, mirror_bottom, -1)
+        d7 = gate_bar(top, x + 0.34, x + 73.76, mirror_bottom, -1)
         spots = columns(x, 7.38, 10)
         for column in spots[0::2]:
             rect(top, METAL1, column + 0.02, mirror_bottom + 26.9, column + 0.28, top_tie + 0.1)
         for column in spots[1::2]:
-            column_via(column, mirror_bottom + 6)
+            column_via(top, column, mirror_bottom + 6)
     rect(top, METAL1, 5.0, d7 - 0.13, 154.6, d7 + 0.13)
     rect(top, THICKOX, 5.08, mirror_bottom - 1.2, 155.42, mirror_bottom + 27.62)
     cascode = kit_pcell(library, "pmos", {"w": "30u", "l": "1u", "ng": "3"}, folder)
     for x in (0.0, 156.6):
         top.add(gdstk.Reference(cascode, (x, mirror_bottom)))
-        pc = gate_bar(x + 0.34, x + 4.1, mirror_bottom, -1)
+        pc = gate_bar(top, x + 0.34, x + 4.1, mirror_bottom, -1)
         for column in (x, x + 2.76):
-            column_via(column, mirror_bottom + 6)
+            column_via(top, column, mirror_bottom + 6)
         for column in (x + 1.38, x + 4.14):
-            column_via(column, mirror_bottom + 3)
-        via(VIA1, x + 2.22, pc)
+            column_via(top, column, mirror_bottom + 3)
+        via(top, VIA1, x + 2.22, pc)
         rect(top, METAL2, x + 2.02, pc_rail - 0.2, x + 2.42, pc + 0.2)
     rect(top, METAL2, 2.02, pc_rail - 0.2, 158.82, pc_rail + 0.2)
     rect(top, METAL2, -0.2, mirror_bottom + 5.7, 72.4, mirror_bottom + 6.3)
@@ -342,21 +318,21 @@ def ota(library, folder):
 
     # take d7 from XM7C's drains to the gate strip, and up from XMC5 on Metal3
     rect(top, METAL2, 1.3, mirror_bottom + 2.8, 5.35, mirror_bottom + 3.2)
-    via(VIA1, 5.15, mirror_bottom + 3)
+    via(top, VIA1, 5.15, mirror_bottom + 3)
     rect(top, METAL1, 5.0, d7 - 0.13, 5.3, mirror_bottom + 3.2)
     d7_x = 84.0
-    via(VIA2, d7_x, cascode_bottom + 13.5)
-    via(VIA1, d7_x, d7)
-    via(VIA2, d7_x, d7 + 0.55)
+    via(top, VIA2, d7_x, cascode_bottom + 13.5)
+    via(top, VIA1, d7_x, d7)
+    via(top, VIA2, d7_x, d7 + 0.55)
     rect(top, METAL2, d7_x - 0.2, d7 - 0.2, d7_x + 0.2, d7 + 0.75)
     rect(top, METAL3, d7_x - 0.2, cascode_bottom + 13.3, d7_x + 0.2, d7 + 0.75)
 
     # take pc up to the row, and OUT from XM8C's drains down the right edge
-    via(VIA2, pc_x, pc_rail)
+    via(top, VIA2, pc_x, pc_rail)
     rect(top, METAL3, pc_x - 0.2, cascode_bottom + 3.9, pc_x + 0.2, pc_rail + 0.2)
     rect(top, METAL2, 157.8, mirror_bottom + 2.8, out_x + 0.3, mirror_bottom + 3.2)
-    via(VIA2, out_x, mirror_bottom + 3)
-    via(VIA2, out_x, cascode_bottom + 13.5)
+    via(top, VIA2, out_x, mirror_bottom + 3)
+    via(top, VIA2, out_x, cascode_bottom + 13.5)
     rect(top, METAL3, out_x - 0.2, out_y - 0.2, out_x + 0.2, mirror_bottom + 3.2)
 
     # draw the VDD well over the arm and the PMOS rows, its ties on a Metal2 rail at the right edge
@@ -365,7 +341,7 @@ def ota(library, folder):
     ties = ((island_tie, short_tie, 121.0), (middle_tie, long_tie, -0.5), (upper_tie, long_tie, -0.5), (top_tie, long_tie, -0.5))
     for y, tie, left in ties:
         top.add(gdstk.Reference(tie, (left, y)))
-        via(VIA1, 163.3, y + 0.5)
+        via(top, VIA1, 163.3, y + 0.5)
     rect(top, METAL2, 163.0, island_tie + 0.3, 163.6, top_tie + 0.7)
     rect(top, NWELL, -1.0, row_a - 1.7, 164.2, top_tie + 1.4)
     rect(top, NWELL, 120.0, island_tie - 0.8, 164.2, row_a - 1.7)
