@@ -397,16 +397,40 @@ kit, so its reverse current is not in the leakage figures.
 Layout
 ------
 
-The OTA, the feedback transconductor and the capacitor array are drawn from
-the kit's PCells, each by a short script of its own in layout/, and each
-passes DRC and LVS in its own configuration (signoff/ota.toml, fb_gm.toml,
-cap_array.toml).
+The OTA, the feedback transconductor, the capacitor array and the trim
+divider are drawn from the kit's PCells, each by a short script of its own in
+layout/, and each passes DRC and LVS in its own configuration
+(signoff/ota.toml, fb_gm.toml, cap_array.toml, trim_div.toml).
+
+The trim divider places all 57 of its 4/10 um units in one array of three
+rows, with a dummy at each end of every row. Each leg's two units sit
+point-symmetric about the centre unit, so every binary leg of both ladders has
+its centroid there. Its own row holds ITAIL at 0.8 V and sweeps the code from
+0 to 31 on the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fixed part (code steps)
+     - Least step (% of mean step)
+   * - tt
+     - 24.97
+     - 92.1
+   * - ss_cold
+     - 24.97
+     - 92.1
+   * - ff_hot
+     - 24.90
+     - 72.2
 
 .. image:: ota.png
 
 .. image:: fb_gm.png
 
 .. image:: cap_array.png
+
+.. image:: trim_div.png
 
 Not verified
 ------------
@@ -422,9 +446,9 @@ Not verified
   ten supply-rejection samples found no operating point in a one-off run
   (design review, S-10).
 - The recovery, function and power benches were not run at the crossings.
-- The layouts of pad_guard, esd_in, blank_sw, trim_div, bias, buffer and
-  mux_tg are not drawn; those blocks are simulated from their schematics with
-  estimated wire loads.
+- The layouts of pad_guard, esd_in, blank_sw, bias, buffer and mux_tg are
+  not drawn, and the channel's benches do not use trim_div's layout yet; those
+  blocks are simulated from their schematics with estimated wire loads.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of

@@ -86,14 +86,16 @@ signoff/shoal_front.toml divider -j 3` on commit c54c565 (the divider alone,
 a schematic block). The model's trim yield, 10000 draws at each process
 corner with the mismatch of the model bench's transistor samples, passes
 every draw (`make trim-yield`, doc/trim_yield.rst). The sign-off run also
-catches the four planted faults: the transconductor's reference wired to X
+catches the five planted faults: the transconductor's reference wired to X
 (supply rejection), the divider's 16-unit fixed leg left out (the divider's
-fixed part), RECONNECT one clock short (the sequencer bench), and an open unit
-capacitor in the array's layout (LVS of cap_array).
+fixed part), RECONNECT one clock short (the sequencer bench), an open unit
+capacitor in the array's layout (LVS of cap_array), and an open leg in the
+divider's layout (LVS of trim_div).
 
 The drawn blocks have their own configurations: `signoff/cap_array.toml`
-(ratio of C1 to CF), `signoff/fb_gm.toml` (gm_f) and `signoff/ota.toml` (DC
-gain of at least 60 dB), each with DRC, LVS and extraction of its layout.
+(ratio of C1 to CF), `signoff/fb_gm.toml` (gm_f), `signoff/ota.toml` (DC
+gain of at least 60 dB) and `signoff/trim_div.toml` (the divider's fixed part
+and its least code step), each with DRC, LVS and extraction of its layout.
 The crossings of the specification's ranges (slow and cold at high supply,
 fast and hot at low supply, passives against devices) are in
 `doc/crossings.rst`.
@@ -148,7 +150,7 @@ psrr, hp_corner, recovery) in `PLOTS`.
 | benches | ngspice decks of the sign-off rows, and the d_cosim wrapper of the sequencer |
 | scripts | gm/ID tables, synthesis and conversion of the sequencer, the trim, recovery and model benches, the trim yield, the operating-point hints, the drawn blocks' benches, the merging of extracted fingers and the datasheet plots |
 | model | the Python model of the channel (doc/model.rst) |
-| layout | one gdstk script a drawn block (ota, fb_gm, cap_array) and kit.py, which places the kit's PCells and draws vias and pins |
+| layout | one gdstk script a drawn block (ota, fb_gm, cap_array, trim_div) and kit.py, which places the kit's PCells and draws vias and pins |
 | flow | the stock OpenROAD flow on the sequencer |
 | tests | pytest tests, Icarus benches of the sequencer, and their inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
