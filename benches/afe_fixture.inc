@@ -1,6 +1,7 @@
 * afe fixture
-* Supply through 1 Ohm, IOVDD at 3.3 V, a 1 uA bench bias current, switch controls and trim
-* bits following the supply as logic outputs would, and the 3 pF sampling capacitor.
+* Supply through 1 Ohm, a 1 uA bench bias current, switch controls and trim bits following the
+* supply as logic outputs would, the 3 pF sampling capacitor, and the kit's pad cell on GUARD
+* with IOVDD at 3.3 V, as the integrator places it in the pad ring.
 .param code=10 ser=1 rst=0 fast=0 sel=1 vdd_ac=0
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -25,7 +26,8 @@ ET2 t2 0 vdd 0 {b2}
 ET3 t3 0 vdd 0 {b3}
 ET4 t4 0 vdd 0 {b4}
 
-XDUT pad out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 iovdd afe
+XDUT pad guard out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 afe
+XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 
 * operating-point hints

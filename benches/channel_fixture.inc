@@ -28,6 +28,7 @@ ET2 t2 0 vdd 0 {b2}
 ET3 t3 0 vdd 0 {b3}
 ET4 t4 0 vdd 0 {b4}
 
-XDUT pad out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 iovdd shoal_front_gl
+XDUT pad guard out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 shoal_front_gl
+XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 XEL tis pad electrode

@@ -49,7 +49,7 @@ let outp_minus_x_mv = (v(xdut.outp) - v(xdut.xpre.x)) * 1e3
 echo "outp_minus_x_mv = $&outp_minus_x_mv"
 
 * follower offset, which the junction pair sees on top of the electrode's own
-let guard_offset_mv = (v(xdut.guard) - v(ref)) * 1e3
+let guard_offset_mv = (v(guard) - v(ref)) * 1e3
 echo "guard_offset_mv = $&guard_offset_mv"
 
 * current into X at the nominal 250 pS, an upper bound since the offset is included

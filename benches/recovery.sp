@@ -14,7 +14,8 @@ VIOVDD iovdd 0 DC 3.3
 * ngspice draws the mismatch of both branches of an .if in the order of the text, so an
 * instance inside a branch gets other draws in each setting.
 XBUS out 0 cap_cmim w=44.7u l=44.7u
-XAFE pad out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 iovdd afe
+XAFE pad guard out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 afe
+XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
 
 .if (trimming == 1)
 

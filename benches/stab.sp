@@ -29,7 +29,8 @@ XGUARD pad guard refg ibguard vdd 0 pad_guard
 XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
 
 * preamp leaves
-XSW in top x outp ser ser_b rst rst_b vdd 0 blank_sw
+XSER in top ser ser_b 0 ser_sw
+XRST x outp rst rst_b iunit vdd 0 rst_sw
 XCAP top x outp cap_array
 XOTA ref x outa ibota vdd 0 ota
 XFB outp ref x itail vdd 0 fb_gm

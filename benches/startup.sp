@@ -14,7 +14,7 @@ RSTIM stim_drv stim 100
 
 .control
 save @n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids]
-save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff) v(xdut.xafe.guard)
+save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff) v(guard) v(xdut.xafe.xpre.xrst.vq)
 tran 2u 12m 0 5u
 
 * final level and last excursion beyond 10 mV
@@ -28,14 +28,25 @@ end
 echo "settle_ms = $&settle_ms"
 
 * GUARD within 10 mV of REF, from the start of the supply ramp
-let guard_outside = abs(v(xdut.xafe.guard) - v(ref)) gt 10m
+let guard_outside = abs(v(guard) - v(ref)) gt 10m
 let guard_settle_ms = vecmax(time * guard_outside) * 1e3
 echo "guard_settle_ms = $&guard_settle_ms"
 
 * end of INIT and the tail node then
 let rst_mid = v(xdut.rst) - 0.5 * v(vdd)
 meas tran init_end_s when rst_mid=0 fall=1 from=100u
+let t_before_end = init_end_s - 1u
 meas tran ref_v find v(ref) at=1m
+
+* dummy drive level at the end of INIT and late in RECORD
+meas tran vdd_init find v(vdd) at=$&t_before_end
+meas tran vq_init find v(xdut.xafe.xpre.xrst.vq) at=$&t_before_end
+let vq_init_mv = (vq_init - vdd_init) * 1e3
+echo "vq_init_mv = $&vq_init_mv"
+meas tran vdd_late avg v(vdd) from=11.5m to=12m
+meas tran vq_late avg v(xdut.xafe.xpre.xrst.vq) from=11.5m to=12m
+let vq_hold_mv = (vq_late - vdd_late) * 1e3
+echo "vq_hold_mv = $&vq_hold_mv"
 
 * step of the filtered reference when FAST falls
 let fast_mid = v(xdut.fast) - 0.5 * v(vdd)
@@ -50,7 +61,6 @@ echo "fast_step_mv = $&fast_step_mv"
 * transconductor tail at the end of INIT against its final value
 * The divider devices that feed ITAIL carry the tail, and stay named when fb_gm is extracted.
 let tail = abs(@n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids])
-let t_before_end = init_end_s - 1u
 meas tran tail_init_a find tail at=$&t_before_end
 meas tran tail_final_a avg tail from=11.5m to=12m
 let tail_error_pct = abs(tail_init_a / tail_final_a - 1) * 100

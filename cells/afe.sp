@@ -1,9 +1,8 @@
 * Analog front end
-.subckt afe PAD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS IOVDD
+.subckt afe PAD GUARD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS
 
-* primary protection, the kit's pad cell on GUARD
+* primary protection, with the kit's pad cell on GUARD outside the macro
 XGUARD PAD GUARD REF IBGUARD VDD VSS pad_guard
-XPADCELL VSS VDD VSS IOVDD GUARD PADRES sg13g2_IOPadAnalog
 
 XESD PAD IN VDD VSS esd_in
 XPRE IN REF OUTP SER SER_B RST RST_B IBOTA IUNIT T0 T1 T2 T3 T4 VDD VSS preamp

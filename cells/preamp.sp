@@ -1,7 +1,8 @@
 * Capacitive-feedback preamplifier
 .subckt preamp IN REF OUTP SER SER_B RST RST_B IBOTA IUNIT T0 T1 T2 T3 T4 VDD VSS
 
-XSW IN TOP X OUTP SER SER_B RST RST_B VDD VSS blank_sw
+XSER IN TOP SER SER_B VSS ser_sw
+XRST X OUTP RST RST_B IUNIT VDD VSS rst_sw
 XCAP TOP X OUTP cap_array
 XOTA REF X OUTP IBOTA VDD VSS ota
 XFB OUTP REF X ITAIL VDD VSS fb_gm

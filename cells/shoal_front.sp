@@ -1,8 +1,8 @@
 * shoal-front recording channel
-.subckt shoal_front PAD OUT REF IBIAS CLK STIM RST_N SEL T0 T1 T2 T3 T4 VDD VSS IOVDD
+.subckt shoal_front PAD GUARD OUT REF IBIAS CLK STIM RST_N SEL T0 T1 T2 T3 T4 VDD VSS
 
 XSEQ CLK STIM RST_N SER SER_B RST RST_B FAST VDD VSS blank_seq
-XAFE PAD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS IOVDD afe
+XAFE PAD GUARD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS afe
 
 * estimated wire loads of the switch drivers
 XWSER SER VSS cparasitic c=10f

@@ -59,7 +59,8 @@ VOTA ota_inm ota_fb DC 0 AC 0
 * pad protection and switches while recording
 VSW sw_pad hold DC 0 AC 0
 XESD sw_pad sw_in vdd 0 esd_in
-XSW sw_in sw_top sw_x sw_outp vdd 0 0 vdd vdd 0 blank_sw
+XSER sw_in sw_top vdd 0 0 ser_sw
+XRST sw_x sw_outp 0 vdd iunit vdd 0 rst_sw
 VSWTOP sw_top hold DC 0
 VSWX sw_x hold DC 0 AC 0
 VSWO sw_outp hold DC 0

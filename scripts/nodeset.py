@@ -16,9 +16,15 @@ LIMITS = ROOT / "signoff" / "shoal_front.limits.toml"
 CROSSINGS = ROOT / "signoff" / "crossings" / "crossings.toml"
 AFE_HINTS = ROOT / "benches" / "afe_nodeset.inc"
 STAB_HINTS = ROOT / "benches" / "stab_nodeset.inc"
-CELLS = ["pad_guard", "esd_in", "blank_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer", "mux_tg",
+CELLS = ["pad_guard", "esd_in", "ser_sw", "rst_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer", "mux_tg",
          "preamp", "afe"]
-TOP_NODES = {"ref", "pad", "ibias", "out"}
+TOP_NODES = {"ref", "pad", "ibias", "out", "guard", "padres"}
+# Nets that a picoamp keeper holds some microvolts below VDD. Their hints start 1 mV below the
+# supply at every corner, because from a fixed value, and from some of the solved values, Newton's
+# method lost the operating point at 1.32 V on the slow process.
+SUPPLY_NETS = ("xrst.vq", "xrst.dumg")
+SUPPLY_START = -1e-3
+SUPPLY_HINT = re.compile(r"^\{vdd([-+][0-9.eE+-]+)\}$")
 PAD_NODES = {"v(pad)", "v(xdut.in)", "v(xdut.xpre.top)"}
 
 HEADER = """\
@@ -180,7 +186,15 @@ def schematic_nets(cell, folder=ROOT / "cells"):
     return nets[cell]
 
 
-def committed_hints(path):
+def hint_value(text, vdd):
+    """A hint's value: a number, or an offset from the supply written as {vdd-0.0001}."""
+    match = SUPPLY_HINT.match(text)
+    if match:
+        return vdd + float(match[1])
+    return float(text)
+
+
+def committed_hints(path, vdd):
     """Hints of each corner in a file written by this script, with unmarked lines under tt."""
     hints, current = {}, "tt"
     for line in path.read_text().splitlines() if path.is_file() else []:
@@ -188,7 +202,7 @@ def committed_hints(path):
         if marker:
             current = marker.group(1)
         for name, value in re.findall(r"(v\([^)]+\))=(\S+)", line):
-            hints.setdefault(current, {})[name] = float(value)
+            hints.setdefault(current, {})[name] = hint_value(value, vdd)
     return hints
 
 
@@ -219,11 +233,23 @@ def stab_name(name):
     return name
 
 
+def hint_text(node, value):
+    if node[2:-1].endswith(SUPPLY_NETS):
+        return f"{{vdd{SUPPLY_START:+g}}}"
+    return f"{value:.5g}"
+
+
 def write(path, hints, rename=lambda name: name):
     body = ["* corner ss_cold"]
-    body += [f".nodeset {rename(node)}={value:.5g}" for node, value in sorted(hints.items())]
+    body += [f".nodeset {rename(node)}={hint_text(node, value)}" for node, value in sorted(hints.items())]
     path.write_text(HEADER + "\n".join(body) + "\n")
     print(f"nodeset: wrote {path.relative_to(ROOT)}", flush=True)
+
+
+def follow_supply(hints, corner):
+    """The hints as the file gives them at a corner's supply."""
+    return {node: corner["vdd"] + SUPPLY_START if node[2:-1].endswith(SUPPLY_NETS) else value
+            for node, value in hints.items()}
 
 
 def check(hints, work):
@@ -231,7 +257,7 @@ def check(hints, work):
     every = {**corners(), **corners(CROSSINGS)}
     failed = []
     for name, corner in every.items():
-        if operating_point(corner, hints, work) is None:
+        if operating_point(corner, follow_supply(hints, corner), work) is None:
             failed.append(name)
         print(f"nodeset: {name} from the ss_cold hints: {'failed' if name in failed else 'converged'}", flush=True)
     if failed:
@@ -247,9 +273,9 @@ def main():
 
     # solve tt first, then start each corner from its own committed hints, the committed
     # ss_cold or tt ones, or the solved tt
-    committed = committed_hints(AFE_HINTS)
     solved = {}
     for name, corner in sorted(corners().items(), key=lambda item: item[0] != "tt"):
+        committed = committed_hints(AFE_HINTS, corner["vdd"])
         keys = list(dict.fromkeys((name, "ss_cold", "tt")))
         starts = [(f"committed {key}", committed[key]) for key in keys if key in committed]
         if "tt" in solved:

@@ -56,7 +56,7 @@ GROUPS = [
     ("trim divider", ".xdiv."),
     ("REF buffer and filter", ".xbias.xb", ".xbias.xrf", ".xbias.xcf"),
     ("REF generator", ".xbias.xmp", ".xbias.xmr", ".xbias.xr"),
-    ("switches and pad protection", ".xsw.", ".xesd.", ".xguard.", ".xpadcell."),
+    ("switches and pad protection", ".xser.", ".xrst.", ".xesd.", ".xguard.", "xpadcell."),
 ]
 
 

@@ -23,8 +23,7 @@ INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$")
 
 # devices whose mismatch draw must be the same in both settings of the deck
 # devices of blocks that stay schematic, so that their names survive extraction
-WITNESSES = ["n.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos", "n.xafe.xbias.xbp1.nsg13_hv_pmos",
-             "n.xafe.xpre.xsw.xrn.nsg13_hv_nmos"]
+WITNESSES = ["n.xafe.xbias.xbp1.nsg13_hv_pmos", "n.xafe.xesd.xmn.nsg13_hv_nmos", "n.xafe.xbuf.xmf.nsg13_lv_pmos"]
 
 
 def split_deck(text):

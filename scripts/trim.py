@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hpcorner import ResponseError, highpass_corner, read_response  # noqa: E402
-from nodeset import block_paths, netlist_nets  # noqa: E402
+from nodeset import block_paths, hint_value, netlist_nets  # noqa: E402
 
 BITS = 5
 NOMINAL_CODE = 10
@@ -189,7 +189,7 @@ def read_hints(path=HINTS, vdd=TRIM_VDD):
             stack.pop()
         elif keyword == ".nodeset" and all(active for active, _ in stack):
             for name, value in HINT.findall(line):
-                hints[name] = float(value)
+                hints[name] = hint_value(value, vdd)
     if stack:
         raise ValueError(f"{path}: .if without .endif")
     if not hints:
@@ -275,7 +275,8 @@ VSIG src ref DC 0 AC 1
 RSIG src pad 50
 
 * recording: SER and RST_B at VDD, RST and SER_B at VSS, SEL at VDD
-XDUT pad out ref ibias vdd 0 0 vdd fast vdd t0 t1 t2 t3 t4 vdd 0 iovdd afe
+XDUT pad guard out ref ibias vdd 0 0 vdd fast vdd t0 t1 t2 t3 t4 vdd 0 afe
+XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 
 {hints}

@@ -209,12 +209,23 @@ def test_startup_fast_step_sign(fstep, expected, tmp_path):
     assert startup_figure(tmp_path, "fast_step_mv", fstep=fstep) == pytest.approx(expected, abs=0.002)
 
 
+# VQ less VDD 1 us before the end of INIT, at 1.55 ms, and over the last half millisecond
+@pytest.mark.parametrize("vqinit, vqhold", [("-2m", "0.5m"), ("3m", "-40m")])
+def test_startup_dummy_drive_level(vqinit, vqhold, tmp_path):
+    run = simulate("startup", stub("startup", vqinit=vqinit, vqhold=vqhold), tmp_path)
+    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
+    figures = clean(run, "vq_init_mv", "vq_hold_mv")
+    assert figures["vq_init_mv"] == pytest.approx(float(vqinit[:-1]), abs=1e-6)
+    assert figures["vq_hold_mv"] == pytest.approx(float(vqhold[:-1]), abs=1e-6)
+
+
 # each figure refuses when its signal is missing from the stub
 @pytest.mark.parametrize("old, new, figure", [
     ("VFAST fast 0 PWL(0 0 20u 1.2 0.35m 1.2 0.3501m 0)", "VFAST fast 0 DC 0", "fast_step_mv"),
     ("VOUTP outp 0", "VOUTP outq 0", "settle_ms"),
     ("VGUARD guard 0", "VGUARD grd 0", "guard_settle_ms"),
-], ids=["fast edge", "outp", "guard"])
+    ("VQ vq 0", "VQ vqq 0", "vq_init_mv"),
+], ids=["fast edge", "outp", "guard", "vq"])
 def test_startup_missing_signal_fails(old, new, figure, tmp_path):
     run = simulate("startup", edited(stub("startup"), old, new), tmp_path)
     refuses(run, figure)

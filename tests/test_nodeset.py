@@ -45,3 +45,18 @@ def test_block_paths_name_their_cells():
     paths = nodeset.block_paths()
     assert paths["xdut"] == "afe"
     assert paths["xdut.xpre.xota"] == "ota" and paths["xdut.xpre.xcap"] == "cap_array"
+
+
+def test_supply_hints_written_and_read_at_each_supply(tmp_path):
+    print("nodeset: VQ's hint is written as an offset from the supply and read back at each")
+    path = tmp_path / "hints.inc"
+    hints = {"v(xdut.xpre.xrst.vq)": 1.07996, "v(ref)": 0.38123}
+    lines = [f".nodeset {node}={nodeset.hint_text(node, value)}" for node, value in hints.items()]
+    assert lines[0] == ".nodeset v(xdut.xpre.xrst.vq)={vdd-0.001}"
+    path.write_text("* corner ss_cold\n" + "\n".join(lines) + "\n")
+    for vdd in (1.08, 1.32):
+        read = nodeset.committed_hints(path, vdd)["ss_cold"]
+        assert read["v(xdut.xpre.xrst.vq)"] == pytest.approx(vdd - 0.001, abs=1e-12)
+        assert read["v(ref)"] == 0.38123
+    shifted = nodeset.follow_supply(hints, {"vdd": 1.32})
+    assert shifted == {"v(xdut.xpre.xrst.vq)": pytest.approx(1.319), "v(ref)": 0.38123}

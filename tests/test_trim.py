@@ -104,7 +104,18 @@ def test_hints_on_one_line():
     assert hints == {"v(ref)": 0.35, "v(xdut.outp)": 0.351, "v(xdut.xpre.x)": 0.349}
 
 
-@pytest.mark.parametrize("case", ["hints_garbled.inc", "hints_unclosed.inc", "hp_garbled.txt"])
+# VQ's hints are offsets from the supply, read at the supply of the run
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_supply_hints_follow_the_supply(vdd):
+    hints = read_hints(CASES / "hints_supply.inc", vdd=vdd)
+    print(f"{vdd} V: {hints}")
+    assert hints["v(ref)"] == 0.35
+    assert hints["v(xdut.xpre.xrst.vq)"] == pytest.approx(vdd - 0.001, abs=1e-12)
+    assert hints["v(xdut.xpre.xrst.dumg)"] == pytest.approx(vdd + 0.002, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["hints_garbled.inc", "hints_unclosed.inc", "hp_garbled.txt",
+                                  "hints_supply_garbled.inc"])
 def test_bad_hint_file_fails(case):
     with pytest.raises(ValueError) as error:
         read_hints(CASES / case)
@@ -228,7 +239,7 @@ XBL8B ITAIL IUNIT
 def test_hints_of_the_committed_netlist_all_present():
     print("trim: every committed hint names a net of the schematic")
     texts = [(ROOT / "cells" / f"{cell}.sp").read_text() for cell in
-             ("pad_guard", "esd_in", "blank_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer",
+             ("pad_guard", "esd_in", "ser_sw", "rst_sw", "cap_array", "ota", "fb_gm", "trim_div", "bias", "buffer",
               "mux_tg", "preamp", "afe")]
     from nodeset import block_paths
     hints = read_hints()

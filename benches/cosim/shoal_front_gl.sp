@@ -1,8 +1,8 @@
 * shoal-front channel with the sequencer in Icarus
-.subckt shoal_front_gl PAD OUT REF IBIAS CLK STIM RST_N SEL T0 T1 T2 T3 T4 VDD VSS IOVDD
+.subckt shoal_front_gl PAD GUARD OUT REF IBIAS CLK STIM RST_N SEL T0 T1 T2 T3 T4 VDD VSS
 
 XSEQ CLK STIM RST_N SER SER_B RST RST_B FAST VDD VSS blank_seq_gl
-XAFE PAD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS IOVDD afe
+XAFE PAD GUARD OUT REF IBIAS SER SER_B RST RST_B FAST SEL T0 T1 T2 T3 T4 VDD VSS afe
 
 * estimated wire loads of the switch drivers
 XWSER SER VSS cparasitic c=10f

@@ -7,11 +7,11 @@
 VREF ref 0 DC 0.6
 VPAD src ref DC {vpad}
 ILEAK src 0 DC {ser*(record_base + record_slope*vpad) + (1-ser)*(blank_base + blank_slope*vpad)}
+VGUARD guard 0 DC 0.5956
 XDUT stub_afe
 
 .subckt stub_afe
 VOUTP outp 0 DC {0.6 + ser*2.3m + (1-ser)*40m + 0.1*vpad}
-VGUARD guard 0 DC 0.5956
 XPRE stub_pre
 .ends
 
