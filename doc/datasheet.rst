@@ -397,10 +397,10 @@ kit, so its reverse current is not in the leakage figures.
 Layout
 ------
 
-The OTA, the feedback transconductor, the capacitor array and the trim
-divider are drawn from the kit's PCells, each by a short script of its own in
-layout/, and each passes DRC and LVS in its own configuration
-(signoff/ota.toml, fb_gm.toml, cap_array.toml, trim_div.toml).
+The OTA, the feedback transconductor, the capacitor array, the trim divider
+and the series switch are drawn from the kit's PCells, each by a short script
+of its own in layout/, and each passes DRC and LVS in its own configuration
+(signoff/ota.toml, fb_gm.toml, cap_array.toml, trim_div.toml, ser_sw.toml).
 
 The trim divider places all 57 of its 4/10 um units in one array of three
 rows, with a dummy at each end of every row. Each leg's two units sit
@@ -424,6 +424,31 @@ its centroid there. Its own row holds ITAIL at 0.8 V and sweeps the code from
      - 24.90
      - 72.2
 
+The series switch (26.7 by 14.9 um) is one diffusion row of 30 fingers of
+10/0.45 um, S_ser's 20 beside its dummy's 10, all gates contacted below the
+row. TOP is joined on a wide Metal1 strap above the row and leaves at the
+right edge, towards the capacitor array, while IN, SER, SER_B and the
+substrate tie stay at the left and bottom. Its own rows on the extraction are
+the on-resistance with 10 mV across S_ser about REF and the current out of TOP
+held at 0.3 V with IN at REF. The on-resistance at ss_cold misses the 2 kOhm
+of the design plan, and is listed as open in signoff/pending:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - On-resistance (Ohm)
+     - TOP leakage (pA)
+   * - tt
+     - 112
+     - 0.08
+   * - ss_cold
+     - 2619
+     - 0.03
+   * - ff_hot
+     - 45
+     - 0.35
+
 .. image:: ota.png
 
 .. image:: fb_gm.png
@@ -431,6 +456,8 @@ its centroid there. Its own row holds ITAIL at 0.8 V and sweeps the code from
 .. image:: cap_array.png
 
 .. image:: trim_div.png
+
+.. image:: ser_sw.png
 
 Not verified
 ------------
@@ -446,9 +473,10 @@ Not verified
   ten supply-rejection samples found no operating point in a one-off run
   (design review, S-10).
 - The recovery, function and power benches were not run at the crossings.
-- The layouts of pad_guard, esd_in, blank_sw, bias, buffer and mux_tg are
-  not drawn, and the channel's benches do not use trim_div's layout yet; those
-  blocks are simulated from their schematics with estimated wire loads.
+- The layouts of pad_guard, esd_in, rst_sw, bias, buffer and mux_tg are
+  not drawn, and the channel's benches do not use the layouts of trim_div and
+  ser_sw yet. Those blocks are simulated from their schematics with estimated
+  wire loads.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of
