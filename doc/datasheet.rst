@@ -428,10 +428,11 @@ The series switch (26.7 by 14.9 um) is one diffusion row of 30 fingers of
 10/0.45 um, S_ser's 20 beside its dummy's 10, all gates contacted below the
 row. TOP is joined on a wide Metal1 strap above the row and leaves at the
 right edge, towards the capacitor array, while IN, SER, SER_B and the
-substrate tie stay at the left and bottom. Its own rows on the extraction are
-the on-resistance with 10 mV across S_ser about REF and the current out of TOP
-held at 0.3 V with IN at REF. The on-resistance at ss_cold misses the 2 kOhm
-of the design plan, and is listed as open in signoff/pending:
+substrate tie stay at the left and bottom. Its own rows on the extraction
+(``signoff run signoff/ser_sw.toml``) are the on-resistance with 10 mV across
+S_ser about 0.33 V, the pad's level at ss_cold where REF sits at 0.38 V and
+the electrode holds the pad 50 mV below it, and the current out of TOP held at
+0.3 V with IN at 0.33 V:
 
 .. list-table::
    :header-rows: 1
@@ -440,14 +441,18 @@ of the design plan, and is listed as open in signoff/pending:
      - On-resistance (Ohm)
      - TOP leakage (pA)
    * - tt
-     - 112
+     - 94
      - 0.08
    * - ss_cold
-     - 2619
+     - 1385
      - 0.03
    * - ff_hot
-     - 45
-     - 0.35
+     - 41
+     - 0.36
+
+With the pad at REF, as the AC benches' low-impedance source holds it, the
+on-resistance at ss_cold is 2.6 kOhm, which only adds a pole near 3 MHz with
+C1.
 
 .. image:: ota.png
 

@@ -6,8 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from block_bench import environment, read_columns, run, run_deck  # noqa: E402
 
-# the channel's REF, about which IN and TOP sit while S_ser conducts
-REF_VOLTS = 0.35
+# The pad's level at ss_cold, where S_ser has least drive: REF at its high edge of 0.38 V less
+# the electrode's 50 mV offset.
+PAD_VOLTS = 0.33
 STEP_VOLTS = 0.01
 # TOP held a little below IN, with S_ser off and its dummy on
 HELD_VOLTS = 0.3
@@ -57,16 +58,16 @@ def figures(on_in, held_in, held_top, step=STEP_VOLTS):
 
 def simulate(folder, header, netlist):
     """Run the deck in folder and return the file of its currents."""
-    text = DECK.format(header=header, netlist=netlist, ref=REF_VOLTS, held=HELD_VOLTS,
-                       in_on=REF_VOLTS + STEP_VOLTS / 2, top_on=REF_VOLTS - STEP_VOLTS / 2)
+    text = DECK.format(header=header, netlist=netlist, ref=PAD_VOLTS, held=HELD_VOLTS,
+                       in_on=PAD_VOLTS + STEP_VOLTS / 2, top_on=PAD_VOLTS - STEP_VOLTS / 2)
     return run_deck(folder, "ser_sw", text, ["currents.txt"])[0]
 
 
 def main():
     header, netlist, folder = environment()
     ron, leak, from_in = figures(*read_currents(simulate(folder, header, netlist)))
-    print(f"ser_sw: {STEP_VOLTS * 1e3:g} mV across S_ser about {REF_VOLTS} V with SER on")
-    print(f"ser_sw: TOP held at {HELD_VOLTS} V, IN at {REF_VOLTS} V, {from_in:.4g} pA out of IN")
+    print(f"ser_sw: {STEP_VOLTS * 1e3:g} mV across S_ser about {PAD_VOLTS} V with SER on")
+    print(f"ser_sw: TOP held at {HELD_VOLTS} V, IN at {PAD_VOLTS} V, {from_in:.4g} pA out of IN")
     print(f"ron_ohm = {ron:.6g}")
     print(f"top_leak_pa = {leak:.6g}")
 
