@@ -10,9 +10,10 @@
 
 VSUP vsup 0 PWL(0 0 20u {vdd})
 RSUP vsup vdd 1
-* IOVDD ramps with VDD to 3.3 V. Held at 3.3 V while VDD starts at zero, it left the operating
-* point unsolved at ss_cold and stalled the pad cell's diode 4 us into the ramp at ff_hot.
-VIOVDD iovdd 0 PWL(0 0 20u 3.3)
+* IOVDD ramps to 3.3 V in 10 us, ahead of VDD. Held at 3.3 V while VDD starts at zero, it left
+* the operating point unsolved at ss_cold. On VDD's own 20 us ramp, ngspice stalled at ff_hot in
+* the pad cell's DCNDiode as GUARD crossed 89 mV, where the kit's model steps its reverse current.
+VIOVDD iovdd 0 PWL(0 0 10u 3.3)
 * supply decoupling, as the macro's own well and wiring capacitance would give
 XDEC vdd 0 cap_cmim w=20u l=20u
 IBIAS 0 ibias DC 1u

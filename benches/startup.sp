@@ -1,5 +1,5 @@
 Power-up settling
-.include cells/preamp.sp
+.include benches/preamp_tail_probe.inc
 .include cells/afe.sp
 .include benches/cosim/blank_seq_gl.inc
 .include benches/cosim/shoal_front_gl.sp
@@ -8,13 +8,17 @@ Power-up settling
 
 * lowest trim code, where the picoamp nodes are slowest
 .param code=0 trst=21u
+
+* smaller junction gmin
+* With the default 1e-12 ngspice stalled at tt 13 us into the ramp on the pad cell's open
+* core-side node (padres).
+.option gmin=1e-13
 VTIS tis ref DC 0
 VSTIM stim_drv 0 DC 0
 RSTIM stim_drv stim 100
 
 .control
-save @n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids]
-save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff) v(guard) v(xdut.xafe.xpre.xrst.vq)
+save v(vdd) v(xdut.xafe.outp) v(xdut.xafe.xpre.x) v(xdut.xafe.xpre.itail) v(ref) v(xdut.rst) v(xdut.fast) v(xdut.xafe.xbias.reff) v(guard) v(xdut.xafe.xpre.xrst.vq) i(v.xdut.xafe.xpre.vtail)
 tran 2u 12m 0 5u
 
 * final level and last excursion beyond 10 mV
@@ -59,8 +63,7 @@ let fast_step_mv = abs(reff_after - reff_before) * 1e3
 echo "fast_step_mv = $&fast_step_mv"
 
 * transconductor tail at the end of INIT against its final value
-* The divider devices that feed ITAIL carry the tail, and stay named when fb_gm is extracted.
-let tail = abs(@n.xdut.xafe.xpre.xdiv.xbl16b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xbl8b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xbl1b.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs0on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs1on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs2on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs3on.nsg13_hv_pmos[ids] + @n.xdut.xafe.xpre.xdiv.xs4on.nsg13_hv_pmos[ids])
+let tail = abs(i(v.xdut.xafe.xpre.vtail))
 meas tran tail_init_a find tail at=$&t_before_end
 meas tran tail_final_a avg tail from=11.5m to=12m
 let tail_error_pct = abs(tail_init_a / tail_final_a - 1) * 100

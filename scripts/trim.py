@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hpcorner import ResponseError, highpass_corner, read_response  # noqa: E402
-from nodeset import block_paths, hint_value, netlist_nets  # noqa: E402
+from nodeset import block_paths, follow_supply, hint_value, netlist_nets  # noqa: E402
 
 BITS = 5
 NOMINAL_CODE = 10
@@ -397,14 +397,16 @@ class Bench:
         self.state = None
         # Newton's method from the last operating point failed at most new codes and took up
         # to 30 s to do so, so the boost comes first, and the way that worked last is tried first.
-        last = self.solution or self.start
+        # VQ's hint follows the supply, since from another supply's level Newton's method lost it
+        last = follow_supply(self.solution or self.start, {"vdd": vsup})
+        committed = follow_supply(self.start, {"vdd": vsup})
         attempts = [("through the FAST boost", self._boosted, last),
                     ("through the FAST boost under a shunt", self._shunted, last),
                     ("directly", self._direct, last)]
         if self.solution:
-            attempts += [("through the FAST boost from the committed hints", self._boosted, self.start),
-                         ("through the FAST boost under a shunt from the committed hints", self._shunted, self.start),
-                         ("directly from the committed hints", self._direct, self.start)]
+            attempts += [("through the FAST boost from the committed hints", self._boosted, committed),
+                         ("through the FAST boost under a shunt from the committed hints", self._shunted, committed),
+                         ("directly from the committed hints", self._direct, committed)]
         attempts.sort(key=lambda attempt: attempt[1] != self.preferred)
         for how, attempt, start in attempts:
             solution = attempt(code, vsup, temp, start)

@@ -52,13 +52,12 @@ def edited(text, old, new):
     return text.replace(old, new)
 
 
-def simulate(bench, circuit, folder, osdi=None, timeout=30):
+def simulate(bench, circuit, folder, timeout=30):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
     # build the deck around the bench's own control block
     deck = "\n".join([f"{bench} measurement on a stub", circuit.rstrip(), "", control_block(bench), ".end", ""])
-    setup = "set num_threads=1\n" + (f"osdi {osdi}\n" if osdi else "")
-    (folder / ".spiceinit").write_text(setup)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
 
     # run ngspice and collect its figures and errors
@@ -154,54 +153,31 @@ def settle_expected(first, second):
 ])
 def test_startup_known_answer(first, second, tmp_path):
     run = simulate("startup", stub("startup", first=first, second=second), tmp_path)
-
-    # No ideal element reports the device currents of the kit's PSP instances, so
-    # tail_error_pct must fail here and nothing else. test_startup_tail_current covers it.
-    refuses(run, "tail_error_pct")
-    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
-    figures = clean(run, "settle_ms", "init_end_s", "ref_v", "fast_step_mv")
+    figures = clean(run, "settle_ms", "init_end_s", "ref_v", "fast_step_mv", "tail_error_pct")
     assert figures["settle_ms"] == pytest.approx(settle_expected(first, second), abs=0.006)
     # the 0.4 mV step and 0.05 mV of ramp in the 50 us after it
     assert figures["fast_step_mv"] == pytest.approx(0.45, abs=0.002)
     assert figures["init_end_s"] == pytest.approx(1.55e-3, abs=1e-6)
     assert figures["ref_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["tail_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.fixture(scope="module")
-def tail_probe(tmp_path_factory):
-    # compile the probe device outside the repository
-    assert shutil.which("openvaf"), "openvaf is not on PATH"
-    target = tmp_path_factory.mktemp("osdi") / "tail_probe.osdi"
-    subprocess.run(["openvaf", str(CASES / "measure_tail_probe.va"), "-o", str(target)],
-                   check=True, capture_output=True, timeout=60)
-    return target
+# the tail through VTAIL at the end of INIT against its final 36 uA, from below and from above
+@pytest.mark.parametrize("tailinit, expected", [("30u", 16.6667), ("40u", 11.1111)])
+def test_startup_tail_current(tailinit, expected, tmp_path):
+    figures = clean(simulate("startup", stub("startup", tailinit=tailinit), tmp_path), "tail_error_pct")
+    assert figures["tail_error_pct"] == pytest.approx(expected, abs=0.001)
 
 
-def tail_circuit():
-    circuit = edited(stub("startup"), "VTAIL itail 0 DC 0.9", "VTAIL itail 0 DC 0.9\nXDIV stub_div")
-    return circuit + (CASES / "measure_startup_fb.inc").read_text()
-
-
-# The kit's PSP instances are replaced by a Verilog-A probe that reports a known ids.
-# 21 uA of the 36 uA follow ctl1, so ctl1 at 0.9 and at 1.2 read 5.83 % and 11.67 %
-@pytest.mark.parametrize("level, expected", [(0.9, 5.8333), (1.2, 11.6667)])
-def test_startup_tail_current(level, expected, tail_probe, tmp_path):
-    circuit = tail_circuit() + f".param ctl_init={level}\n"
-    figures = clean(simulate("startup", circuit, tmp_path, osdi=tail_probe), "tail_error_pct", "settle_ms")
-    assert figures["tail_error_pct"] == pytest.approx(expected, abs=0.01)
-
-
-def test_startup_missing_tail_device_fails(tail_probe, tmp_path):
-    circuit = edited(tail_circuit(), "XBL1B ctl1 stub_fet scale=-3u", "")
-    run = simulate("startup", circuit, tmp_path, osdi=tail_probe)
+def test_startup_missing_tail_probe_fails(tmp_path):
+    circuit = edited(stub("startup"), "VTAIL itail 0 DC 0.9", "VTAILX itail 0 DC 0.9")
+    run = simulate("startup", circuit, tmp_path)
     refuses(run, "tail_error_pct")
 
 
 def startup_figure(tmp_path, name, **values):
-    """One figure of the startup measures on the stub, whose tail probe has no devices to read."""
-    run = simulate("startup", stub("startup", **values), tmp_path)
-    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
-    return clean(run, name)[name]
+    """One figure of the startup measures on the stub."""
+    return clean(simulate("startup", stub("startup", **values), tmp_path), name)[name]
 
 
 @pytest.mark.parametrize("fstep, expected", [("-0.9m", 0.85), ("2m", 2.05)])
@@ -212,9 +188,8 @@ def test_startup_fast_step_sign(fstep, expected, tmp_path):
 # VQ less VDD 1 us before the end of INIT, at 1.55 ms, and over the last half millisecond
 @pytest.mark.parametrize("vqinit, vqhold", [("-2m", "0.5m"), ("3m", "-40m")])
 def test_startup_dummy_drive_level(vqinit, vqhold, tmp_path):
-    run = simulate("startup", stub("startup", vqinit=vqinit, vqhold=vqhold), tmp_path)
-    run.errors = [line for line in run.errors if "tail" not in line and "nsg13_hv_pmos" not in line]
-    figures = clean(run, "vq_init_mv", "vq_hold_mv")
+    figures = clean(simulate("startup", stub("startup", vqinit=vqinit, vqhold=vqhold), tmp_path),
+                    "vq_init_mv", "vq_hold_mv")
     assert figures["vq_init_mv"] == pytest.approx(float(vqinit[:-1]), abs=1e-6)
     assert figures["vq_hold_mv"] == pytest.approx(float(vqhold[:-1]), abs=1e-6)
 

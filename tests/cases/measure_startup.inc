@@ -4,8 +4,9 @@
 * 0.3 ms, and an 8 mV ripple at 9 ms. RST falls at 55 us, 1.55 ms and 5.205 ms. FAST falls
 * at 0.35 ms, where the filtered reference steps by fstep and then ramps by 1 mV in 1 ms.
 * GUARD rises to 0.5 V with the supply and reaches 3 mV below REF at tguard. VQ follows the
-* supply, sits vqinit off it from 1.4 ms to 1.6 ms and vqhold off it from 3 ms on.
-.param first=0.1 second=15m fstep=0.4m tguard=0.1m vqinit=-2m vqhold=0.5m
+* supply, sits vqinit off it from 1.4 ms to 1.6 ms and vqhold off it from 3 ms on. The tail
+* current through VTAIL sits at tailinit until 2 ms and settles at 36 uA by 3 ms.
+.param first=0.1 second=15m fstep=0.4m tguard=0.1m vqinit=-2m vqhold=0.5m tailinit=36u
 VDD vdd 0 PWL(0 0 20u 1.2)
 VREF ref 0 PWL(0 0 20u 0.6)
 VGUARD guard 0 PWL(0 0 20u 0.5 {tguard} 0.597)
@@ -32,6 +33,7 @@ VREFF reff 0 PWL(0 0.35 0.35m 0.35 0.3501m {0.35+fstep} 1.3501m {0.351+fstep})
 .subckt stub_pre vdd
 VX x 0 DC 0.6
 VTAIL itail 0 DC 0.9
+ITAIL 0 itail PWL(0 0 20u {tailinit} 2m {tailinit} 3m 36u)
 XRST stub_rst
 .ends
 
