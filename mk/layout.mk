@@ -1,7 +1,7 @@
 # Block layouts: the GDS of each drawn block from its own script in layout/, and its picture in doc/
 
 LAYOUT_BUILD := build/layout
-LAYOUT_BLOCKS := cap_array fb_gm ota trim_div
+LAYOUT_BLOCKS := cap_array fb_gm ota rst_sw trim_div
 
 .PHONY: layout layout-png
 
