@@ -28,10 +28,14 @@ gmid: setup
 nodeset: setup extracted
 	$(PYTHON) scripts/nodeset.py
 
-# extracted netlists of the drawn blocks, and the OTA's with its fingers merged
+# extracted netlists of the drawn blocks, and those of the multi-finger blocks with their fingers merged
+MERGED_BLOCKS := ota ser_sw rst_sw
+
 extracted: layout
 	for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml || exit 1; done
-	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice --schematic cells/ota.sp
+	for block in $(MERGED_BLOCKS); do \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice \
+	    --schematic cells/$$block.sp || exit 1; done
 
 seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py

@@ -19,6 +19,13 @@ runs at the same corner. The crossings of the ranges (slow and cold at
 1.32 V, fast and hot at 1.08 V, devices against passives) are in the table of
 the crossings (doc/crossings.rst).
 
+The reset switch's dummy on X has since been given its sampled drive (VQ),
+and the kit's pad cell has moved out of the macro onto GUARD. The sign-off
+run of that change is in the README's results table; it moves supply
+rejection to 60.6 dB and recovery to 72.9 uV (94.9 uV in the worst sample)
+at ff_hot and leaves the other rows within a few tenths of the figures
+below, which are not yet rewritten.
+
 Block diagram
 -------------
 
@@ -26,7 +33,7 @@ Block diagram
 
    PAD --[pad_guard]--[esd_in]-- IN --S_ser--+-- TOP ==C1== X --(-)[ota]-- OUTP --[buffer]--[mux_tg]-- OUT
           |                                  dummies      |  ==CF==   |                          (bus, 3 pF)
-        GUARD, held at REF, with the kit's analog pad cell (IOVDD)
+        GUARD, held at REF, to the kit's analog pad cell in the pad ring
                                                           +--S_rst----+
                                                           +--[fb_gm]--+   tail from [trim_div] <- TRIM[4:0]
    REF = 0.35 V: a mirrored current into rppd, filtered and buffered --> ota (+), fb_gm (-), tissue node, GUARD
@@ -65,10 +72,10 @@ Pins
      - supply
      - 1.08 to 1.32 V
      - shared with the stimulator logic
-   * - IOVDD
-     - supply
-     - 3.3 V
-     - I/O supply of the pad ring, for the pad cell's clamps only
+   * - GUARD
+     - inout
+     - REF within a few mV
+     - joins the pad pin of the kit's sg13g2_IOPadAnalog, which you place in the pad ring
    * - IBIAS
      - in
      - 1 uA, about 0.33 V
@@ -379,13 +386,17 @@ Pad protection
 --------------
 
 The kit's analog pad cell (sg13g2_IOPadAnalog) is the primary protection. It
-leaks up to 1.3 nA at 70 C, so it is not placed on PAD. It sits on GUARD, a
-node inside the macro that a small follower holds at REF, and two
-anti-parallel P+/n-well junctions of 200 um2 each join PAD to GUARD. At DC
-the junctions see only the electrode's offset and the follower's, a few tens
-of millivolts, and the follower supplies the pad cell's current. The series
-resistor and clamps of esd_in protect the input switches behind PAD. You
-connect IOVDD to the 3.3 V supply of the pad ring.
+is a pad-ring cell of 80 by 180 um, so the macro ends at PAD and GUARD: you
+place the pad cell in the pad ring on IOVDD and VSS and join its pad pin to
+GUARD, and the electrode's bond pad to PAD. The pad cell leaks up to 1.3 nA
+at 70 C, so it is not placed on PAD. GUARD is held at REF by a small
+follower in the macro, and two anti-parallel P+/n-well junctions of 200 um2
+each join PAD to GUARD. At DC the junctions see only the electrode's offset
+and the follower's, a few tens of millivolts, and the follower supplies the
+pad cell's current. A sixteen-channel array needs one pad cell, since every
+GUARD sits at REF. The series resistor and clamps of esd_in protect the
+input switches behind PAD. Every bench places the pad cell on GUARD with
+IOVDD at 3.3 V, as the application circuit.
 
 ESD robustness is not simulated. A positive zap on PAD is carried by the
 junction from PAD to GUARD and then by the pad cell's diode and clamps to
@@ -397,10 +408,14 @@ kit, so its reverse current is not in the leakage figures.
 Layout
 ------
 
-The OTA, the feedback transconductor, the capacitor array, the trim divider
-and the series switch are drawn from the kit's PCells, each by a short script
-of its own in layout/, and each passes DRC and LVS in its own configuration
-(signoff/ota.toml, fb_gm.toml, cap_array.toml, trim_div.toml, ser_sw.toml).
+The OTA, the feedback transconductor, the capacitor array, the trim divider,
+the series switch and the reset switch are drawn from the kit's PCells, each
+by a short script of its own in layout/, and each passes DRC and LVS in its
+own configuration (signoff/ota.toml, fb_gm.toml, cap_array.toml,
+trim_div.toml, ser_sw.toml, rst_sw.toml). The channel's own figures still
+simulate the trim divider and both switches from their schematics, because
+the whole-channel benches lost their operating points with those three
+extracted (doc/notes/extracted_switches.rst).
 
 The trim divider places all 57 of its 4/10 um units in one array of three
 rows, with a dummy at each end of every row. Each leg's two units sit
@@ -454,6 +469,18 @@ With the pad at REF, as the AC benches' low-impedance source holds it, the
 on-resistance at ss_cold is 2.6 kOhm, which only adds a pole near 3 MHz with
 C1.
 
+The reset switch (119.2 by 59.2 um) holds S_rst with its X-side dummy on one
+side and its OUTP-side dummy on the other, in one diffusion row at the left
+edge, where X and OUTP leave towards the array and the OTA. The 5 pF hold
+capacitor of VQ and the delay capacitor and resistor sit to the right, away
+from X. On the extraction X takes 0.77 fF of wiring to VSS, 1.31 fF to S_rst's
+gate and 1.20 fF to the X-side dummy's gate, which roughly cancel at the edge,
+and 3.7 fF to OUTP from S_rst's own metal columns, which adds about 0.9 % to
+CF. Its own row is VQ's step at the RECORD edge, with X and OUTP held at
+0.35 V and RST and RST_B driven by 0.3 ns edges (``signoff run
+signoff/rst_sw.toml``): 0.34, 0.23 and 0.49 mV at tt, ss_cold and ff_hot,
+against 1 mV.
+
 .. image:: ota.png
 
 .. image:: fb_gm.png
@@ -463,6 +490,8 @@ C1.
 .. image:: trim_div.png
 
 .. image:: ser_sw.png
+
+.. image:: rst_sw.png
 
 Not verified
 ------------

@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit was drawn, and the
 faults below were found by working concrete cases through it. A second review
 of the plan added cases R2-1 to R2-5, and simulation of the first cut added
 S-1 to S-5. The review of the first channel (Design review of the plan,
-second round) added DR-7 to DR-16, and the repairs that followed added I-5
+second round) added DR-7 to DR-16, and the review of the signed-off channel
+(third round) DR-17 to DR-25, and the repairs that followed added I-5
 to I-7; the layout and the crossings added S-6 to S-8, and the model bench
 and the mismatch runs added S-9 and S-10. Each line names the run
 that shows it closed, or states why it is still open.
@@ -326,3 +327,75 @@ must keep margin for the extracted core, are in the README's results table.
      - ``signoff sim signoff/shoal_front.toml psrr --corner ss_cold`` with
        ten samples, on the extracted core before the pad guard. Open; not a
        row of the specification.
+   * - DR-17
+     - The X-side reset dummy, held on from RST_B while recording, carried
+       the supply into X and set the supply rejection (47.97 dB at ff_hot on
+       the extracted core).
+     - High
+     - The dummy's gate is driven from VQ, a node that a thick-oxide switch
+       samples from VDD at every reset and a 5 pF MIM holds while recording,
+       with a 3 pA keeper (doc/notes/reset_dummy_drive.rst). Own rows
+       psrr_margin and psrr_margin_mismatch, at least 56 dB, and the planted
+       fault vq_tied_to_vdd.
+     - ``psrr`` bench in the sign-off run of this change (``signoff run signoff/shoal_front.toml -j 8``, SIGNOFF PASS, with ota, fb_gm and cap_array extracted): 61.7, 61.9 and 60.6 dB at tt, ss_cold and ff_hot, 61.5 to 61.7 dB in ten samples, and the planted fault caught. The target of 58 dB is met
+       on the schematic of the new leaves; on their extraction not yet (see
+       DR-25 below). Open for the extracted switches.
+   * - DR-18
+     - The kit's pad cell sat inside afe, but it is a pad-ring cell.
+     - Medium
+     - The pad cell moved into every bench's fixture on the new GUARD port
+       of afe and shoal_front, and IOVDD left the macro's ports; blank_sw is
+       split into ser_sw and rst_sw.
+     - ``leak`` and ``stab`` benches in the sign-off run of this change (``signoff run signoff/shoal_front.toml -j 8``, SIGNOFF PASS, with ota, fb_gm and cap_array extracted): pad leakage 2.35 to 3.34 pA,
+       the guard follower's margin 87.6 deg at least, as before. Closed.
+   * - DR-19
+     - Mismatch sample 5 had no DC operating point at 0 C and 1.32 V in the
+       model bench's block run.
+     - Medium
+     - Not investigated in this round; the power-up transient of that
+       sample was not run.
+     - ``make trim-yield`` was not rerun. Open.
+   * - DR-20
+     - Recovery, function and power were never run at the crossings.
+     - Medium
+     - Not run in this round.
+     - Open.
+   * - DR-21
+     - The reset-mode margin was 51.3 deg at ff_hot before the switches
+       were drawn.
+     - Medium
+     - Printed after each leaf was drawn.
+     - ``stab`` bench: 51.35 deg at ff_hot with ser_sw, rst_sw and
+       trim_div extracted and their fingers merged (``signoff sim
+       signoff/shoal_front.toml stab``, a run of this change that was not
+       kept), 51.33 deg on their schematics in the sign-off run of this change (``signoff run signoff/shoal_front.toml -j 8``, SIGNOFF PASS, with ota, fb_gm and cap_array extracted). Closed while the
+       margin stays above 48 deg.
+   * - DR-22, DR-23
+     - A filtered level for the dummy's driver starts at 0 V at power-up and
+       sags under any DC draw.
+     - High
+     - VQ is sampled, not filtered; the driver's pull-down is thick oxide;
+       the switch opens after about 115 to 260 ns; the keeper holds VQ within
+       microvolts of VDD (doc/notes/reset_dummy_drive.rst).
+     - ``startup`` bench in the sign-off run of this change (``signoff run signoff/shoal_front.toml -j 8``, SIGNOFF PASS, with ota, fb_gm and cap_array extracted): VQ less VDD is 0 mV at the end
+       of INIT and -0.08 to +0.21 mV 7 ms into RECORD; rst_sw's own row, VQ's
+       step at the RECORD edge on its extraction, 0.23 to 0.49 mV against
+       1 mV (``signoff run signoff/rst_sw.toml``). The train of 20 pulses
+       at 100 Hz was not run. Open for the pulse train.
+   * - DR-24
+     - The macro's LVS reference is not the sequencer that was placed.
+     - Medium
+     - For the assembled macro, which is not built yet.
+     - Open.
+   * - DR-25
+     - Grounded wire loads hide the coupling into X, and X would cross the
+       array.
+     - High
+     - blank_sw is split into ser_sw and rst_sw, drawn as leaves of their
+       own. With their extraction in the channel, the leak bench's blanking
+       setting found no operating point until their single fingers were
+       merged, and the whole-channel ramp benches then stopped in the pad
+       cell at tt (doc/notes/extracted_switches.rst), so the channel still
+       simulates ser_sw, rst_sw and trim_div from their schematics. The
+       coupling among the macro's nets waits for the assembly.
+     - Open.
