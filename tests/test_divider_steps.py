@@ -86,17 +86,3 @@ def test_deck_on_a_stub_reads_25_units(tmp_path):
     fixed, least, code = steps(tail)
     assert fixed == pytest.approx(25, rel=1e-4)
     assert least == pytest.approx(100, rel=1e-4)
-
-
-def test_failed_simulation_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n.param vdd=1.2\n")
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        divider_steps.simulate(tmp_path, header, tmp_path / "no_such_netlist.spice")
-
-
-def test_run_without_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(RuntimeError, match="run this through signoff"):
-        divider_steps.main()

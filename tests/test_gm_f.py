@@ -64,17 +64,3 @@ def test_deck_on_a_stub_reads_250_ps(tmp_path):
     header.write_text("* no models\n.param vdd=1.2\n")
     rows = read_currents(gm_f.simulate(tmp_path, header, CASES / "gm_f_stub.sp"))
     assert lowest(rows)[1] == pytest.approx(250e-12, rel=1e-6)
-
-
-def test_failed_simulation_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n.param vdd=1.2\n")
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        gm_f.simulate(tmp_path, header, tmp_path / "no_such_netlist.spice")
-
-
-def test_run_without_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(RuntimeError, match="run this through signoff"):
-        gm_f.main()

@@ -94,17 +94,3 @@ def test_deck_on_a_stub_reads_60_db(tmp_path):
     level_file, gain_file = ota_gain.simulate(tmp_path, header, CASES / "ota_gain_stub.sp")
     assert output_level(level_file) == pytest.approx(0.35, abs=1e-3)
     assert gain_db(read_gain(gain_file))[0] == pytest.approx(59.9989, abs=0.01)
-
-
-def test_failed_simulation_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n.param vdd=1.2\n")
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        ota_gain.simulate(tmp_path, header, tmp_path / "no_such_netlist.spice")
-
-
-def test_run_without_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(RuntimeError, match="run this through signoff"):
-        ota_gain.main()

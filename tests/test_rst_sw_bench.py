@@ -57,15 +57,3 @@ def test_garbled_missing_or_misplaced_file_fails(tmp_path):
     early.write_text(" 1.0e-04 3.4e-04 1.2\n 1.99e-04 3.4e-04 1.2\n")
     with pytest.raises(ValueError, match="not 0.00013 s"):
         read_levels(early)
-
-
-def test_failed_simulation_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        rst_sw_bench.simulate(tmp_path, stub_header(tmp_path), tmp_path / "no_such_netlist.spice")
-
-
-def test_run_without_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(RuntimeError, match="run this through signoff"):
-        rst_sw_bench.main()

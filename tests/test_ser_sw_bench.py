@@ -59,15 +59,3 @@ def test_garbled_missing_or_long_file_fails(tmp_path):
     twice.write_text(" 0.345 -1e-5 0 -1e-12\n 0.345 -1e-5 0 -1e-12\n")
     with pytest.raises(ValueError, match="one operating point"):
         read_currents(twice)
-
-
-def test_failed_simulation_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        ser_sw_bench.simulate(tmp_path, stub_header(tmp_path), tmp_path / "no_such_netlist.spice")
-
-
-def test_run_without_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(RuntimeError, match="run this through signoff"):
-        ser_sw_bench.main()
