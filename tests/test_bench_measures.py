@@ -447,3 +447,13 @@ def test_divider_missing_tail_fails(tmp_path):
     circuit = edited(stub("divider"), "VTAIL tail_div tail DC 0", "VTAIL2 tail_div tail DC 0")
     run = simulate("divider", circuit, tmp_path)
     refuses(run, "fixed_steps")
+
+
+def test_startup_probe_copy_wires_preamp_as_the_cell_does():
+    print("startup: the bench copy of preamp differs from cells/preamp.sp by its tail probe only")
+    def lines(path):
+        return [line.split() for line in (ROOT / path).read_text().splitlines() if line and not line.startswith("*")]
+    cell = lines("cells/preamp.sp")
+    probe = [[word.replace("ITAIL_DIV", "ITAIL") for word in words] for words in lines("benches/preamp_tail_probe.inc")
+             if words[0] != "VTAIL"]
+    assert probe == cell
