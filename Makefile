@@ -57,3 +57,4 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/yield.mk
 include mk/plots.mk
+include mk/reference.mk

@@ -9,11 +9,6 @@ Power-up settling
 * lowest trim code, where the picoamp nodes are slowest
 .param code=0 trst=21u
 
-* smaller junction gmin
-* With the default 1e-12 ngspice stalled at tt 13 us into the ramp on the pad cell's open
-* core-side node (padres).
-.option gmin=1e-13
-
 VTIS tis ref DC 0
 VSTIM stim_drv 0 DC 0
 RSTIM stim_drv stim 100

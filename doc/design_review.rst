@@ -394,8 +394,8 @@ must keep margin for the extracted core, are in the README's results table.
      - blank_sw is split into ser_sw and rst_sw, drawn as leaves of their
        own. With their extraction in the channel, the leak bench's blanking
        setting found no operating point until their single fingers were
-       merged, and the whole-channel ramp benches then stopped in the pad
-       cell at tt (doc/notes/extracted_switches.rst), so the channel still
-       simulates ser_sw, rst_sw and trim_div from their schematics. The
+       merged, and the whole-channel ramp benches stopped in the pad cell
+       until its ``sub!`` was tied to ground (doc/notes/extracted_switches.rst).
+       The channel now simulates all three from their extraction. The
        coupling among the macro's nets waits for the assembly.
      - Open.

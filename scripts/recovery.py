@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Recovery after a stimulation pulse, at the code that the trim search finds."""
+import argparse
 import math
 import os
 import re
@@ -15,11 +16,13 @@ DECK = ROOT / "benches" / "recovery.sp"
 
 # VOFF of the bench electrode, by which the pad sits below REF at DC
 ELECTRODE_OFFSET = 0.05
-FIGURES = ["residual_uv", "excursion_mv", "prepulse_drift_uv"]
+FIGURES = ["residual_uv", "excursion_mv", "prepulse_drift_uv", "record_step_mv", "reset_gap_mv"]
 WAVES = ["v(xafe.outp)", "v(xafe.xpre.x)", "v(xafe.xpre.top)", "v(pad)", "v(ref)", "v(rst)", "v(ser)"]
 COSIM_FAILURE = re.compile(r"can not be reused|mismatched XSPICE/co-simulator")
 CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*")
 INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$")
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # devices whose mismatch draw must be the same in both settings of the deck
 # devices of blocks that stay schematic, so that their names survive extraction
@@ -63,6 +66,26 @@ def build(header, netlist, code, vsup, hints, text):
     return "\n".join(lines + [".end", ""]), commands
 
 
+def seconds(text):
+    """A time such as 2u or 17.2m, in seconds."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a time: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def divide_step(commands, divisor):
+    """The commands with the transient's print step and largest step divided by divisor."""
+    if divisor < 1:
+        raise ValueError(f"a step divisor of {divisor} does not refine the time grid")
+    found = [index for index, line in enumerate(commands) if TRAN.match(line)]
+    if len(found) != 1:
+        raise ValueError(f"the recovery deck needs one 'tran tstep tstop tstart tmax' line, it has {len(found)}")
+    step, stop, start, largest = TRAN.match(commands[found[0]]).groups()
+    line = f"tran {seconds(step) / divisor:.6g} {stop} {start} {seconds(largest) / divisor:.6g}"
+    return commands[:found[0]] + [line] + commands[found[0] + 1:]
+
+
 def cpu_seconds(pid):
     """User and system CPU time of a running process."""
     fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
@@ -82,12 +105,19 @@ def witness(spice):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step-divisor", type=int, default=1,
+                        help="divide the transient's time step by this, for a reference run")
+    args = parser.parse_args()
     env, vdd, temp, workdir, log = command_context("recovery")
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     spice = None
     try:
         hints = channel_hints(present_hints(read_hints(vdd=vdd), env["SIGNOFF_NETLIST"], log))
         text, commands = build(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 10, TRIM_VDD, hints, DECK.read_text())
+        if args.step_divisor != 1:
+            commands = divide_step(commands, args.step_divisor)
+            log(f"time step divided by {args.step_divisor}: {next(line for line in commands if TRAN.match(line))}")
         deck = workdir / "recovery.sp"
         deck.write_text(text)
         spice = Ngspice(deck, workdir)
@@ -113,8 +143,7 @@ def main():
 
         # whole channel at the corner, from its DC solution with RST_N low
         spice.run(["alterparam trimming=0", "alterparam reset_level=0", "alterparam pad_offset=0",
-                   f"alterparam electrode_level={solution['v(ref)']:.9g}",
-                   f"alterparam top_level={solution['v(pad)']:.9g}"]
+                   f"alterparam electrode_level={solution['v(ref)']:.9g}"]
                   + bench.state_commands(code, vdd, 0, "from") + bench.state_commands(code, vdd, 0, "to")
                   + bench.hint_commands(solution) + bench.reset_commands(temp))
         if witness(spice) != searched:

@@ -98,24 +98,35 @@ def test_control_block_has_no_stray_redirection(bench):
 
 
 # recovery
-def recovery_expected(drift=1e-3, step=2e-3, early=0.0, late=0.0):
-    excursion = max(abs(late), 3 * abs(step))
+CHECK_S = 17.0e-3      # 1 ms after SER rises at 16.0 ms in the stub
+PRE_MID_S = 15.39e-3   # middle of the pre-pulse window
+
+
+def recovery_expected(drift=1e-3, step=2e-3, early=0.0, late=0.0, gap=0.5e-3, rec=6e-3):
+    # the later half-millisecond before the pulse holds -drift for 9.5 us of its 500
+    slope = drift * (1 - 9.5 / 500) / 0.5e-3
     return {
         "residual_uv": abs(step) / GAIN_FLOOR * 1e6,
-        "excursion_mv": excursion * 1e3,
-        "prepulse_drift_uv": abs(drift) / GAIN_FLOOR * 1e6,
+        "excursion_mv": max(abs(late), abs(gap), abs(rec), abs(step)) * 1e3,
+        "prepulse_drift_uv": abs(slope * (CHECK_S - PRE_MID_S)) / GAIN_FLOOR * 1e6,
+        "record_step_mv": (rec - gap) * 1e3,
+        "reset_gap_mv": -gap * 1e3,
     }
 
 
+# the second case has the glitch after the pulse as the largest excursion, the third the step at
+# the RECORD edge; the record step is negative in the second and positive in the others
 @pytest.mark.parametrize("params", [
     {"step": 2e-3, "early": 50e-3},
-    {"step": -2e-3, "late": -30e-3},
-    {"step": 5e-3, "late": 12e-3, "drift": -2e-3},
+    {"step": -2e-3, "late": -30e-3, "gap": 1e-3, "rec": -1e-3},
+    {"step": 5e-3, "late": 12e-3, "drift": -2e-3, "gap": -0.5e-3, "rec": 20e-3},
 ])
 def test_recovery_known_answer(params, tmp_path):
     figures = clean(simulate("recovery", stub("recovery", **params), tmp_path),
-                    "residual_uv", "excursion_mv", "prepulse_drift_uv", "blank_end_s")
-    assert figures["blank_end_s"] == pytest.approx(16.1e-3, abs=2e-6)
+                    "residual_uv", "excursion_mv", "prepulse_drift_uv", "record_step_mv", "reset_gap_mv",
+                    "blank_end_s", "record_s")
+    assert figures["blank_end_s"] == pytest.approx(16.0e-3, abs=2e-6)
+    assert figures["record_s"] == pytest.approx(16.02e-3, abs=2e-6)
     for name, value in recovery_expected(**params).items():
         assert figures[name] == pytest.approx(value, rel=0.005), name
 
@@ -123,17 +134,25 @@ def test_recovery_known_answer(params, tmp_path):
 def test_recovery_missing_outp_fails(tmp_path):
     circuit = edited(stub("recovery"), "VOUTP outp 0", "VOUTP outq 0")
     run = simulate("recovery", circuit, tmp_path)
-    refuses(run, "residual_uv")
-    refuses(run, "excursion_mv")
+    for name in ("residual_uv", "excursion_mv", "record_step_mv"):
+        refuses(run, name)
 
 
-# Without a RST fall after the pulse there is no blanking end to measure from.
-@pytest.mark.parametrize("blanking", ["15.47m 0 17.2m 0)", "15.47m 0 15.48m 1.2 17.2m 1.2)"], ids=["missing", "stuck"])
+# Without SER rising after the pulse there is no end of blanking to measure from.
+@pytest.mark.parametrize("blanking", ["15.47m 0 17.2m 0)", "15.47m 1.2 17.2m 1.2)"], ids=["missing", "stuck"])
 def test_recovery_without_blank_end_fails(blanking, tmp_path):
-    circuit = edited(stub("recovery"), "15.47m 0 15.48m 1.2 15.89m 1.2 15.91m 0 15.95m 0 15.96m 1.2 16.0m 1.2 16.2m 0)",
-                     blanking)
+    circuit = edited(stub("recovery"), "15.47m 0 15.9995m 0 16.0005m 1.2)", blanking)
     run = simulate("recovery", circuit, tmp_path)
     refuses(run, "residual_uv")
+    refuses(run, "prepulse_drift_uv")
+
+
+# Without RST falling after the pulse there is no RECORD edge for the step.
+def test_recovery_without_record_edge_fails(tmp_path):
+    circuit = edited(stub("recovery"), "16.0195m 1.2 16.0205m 0)", "17.2m 1.2)")
+    run = simulate("recovery", circuit, tmp_path)
+    refuses(run, "record_step_mv")
+    refuses(run, "reset_gap_mv")
 
 
 # startup

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from recovery import WITNESSES, build, channel_hints, cpu_seconds, inline, split_deck, witness  # noqa: E402
+from recovery import WITNESSES, build, channel_hints, cpu_seconds, divide_step, inline, split_deck, witness  # noqa: E402
 from trim import SimulationError  # noqa: E402
 
 DECK = (ROOT / "benches" / "recovery.sp").read_text()
@@ -97,3 +97,29 @@ def test_witness_with_a_device_missing_fails():
     lines = [f"@{name}[delvto] = 1e-3" for name in WITNESSES[1:]]
     with pytest.raises(SimulationError):
         witness(Printer(lines + ["Error: no such device"]))
+
+
+def test_step_divisor_quarters_the_step_and_keeps_the_stop():
+    commands = ["save v(x)", "tran 2u 17.2m 0 5u", "meas tran a avg v(x) from=1m to=2m"]
+    divided = divide_step(commands, 4)
+    print(f"recovery: {commands[1]} -> {divided[1]}")
+    assert divided[1] == "tran 5e-07 17.2m 0 1.25e-06"
+    assert divided[0] == commands[0] and divided[2] == commands[2]
+    assert divide_step(commands, 1)[1] == "tran 2e-06 17.2m 0 5e-06"
+
+
+def test_step_divisor_reads_the_deck():
+    title, circuit, commands = split_deck(DECK)
+    line = next(line for line in divide_step(commands, 2) if line.startswith("tran "))
+    assert line.split()[1:] == ["1e-06", "17.2m", "0", "2.5e-06"]
+
+
+@pytest.mark.parametrize("commands", [["save v(x)"], ["tran 2u 17.2m 0 5u", "tran 1u 2m 0 2u"], ["tran 2x 17.2m 0 5u"]])
+def test_step_divisor_needs_one_readable_tran(commands):
+    with pytest.raises(ValueError):
+        divide_step(commands, 4)
+
+
+def test_step_divisor_refuses_a_coarser_grid():
+    with pytest.raises(ValueError):
+        divide_step(["tran 2u 17.2m 0 5u"], 0)

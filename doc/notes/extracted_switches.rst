@@ -21,16 +21,24 @@ extracted, the 30 single fingers of S_ser and its dummy on TOP were enough
 to lose the blanking setting's operating point at tt and ss_cold, while
 rst_sw or trim_div alone kept it.
 
-Fix, and what is still open
----------------------------
+Fix
+---
 
 ``make extracted`` merges the parallel fingers of ser_sw and rst_sw as it
 does the OTA's (MERGED_BLOCKS in the Makefile). With the merged netlists the
-leak bench reads 2.41, 2.58 and 3.37 pA at tt, ss_cold and ff_hot, supply
-rejection 60.9 dB at ff_hot, the reset-mode margin 51.35 deg and recovery
-77 uV at ff_hot. The whole-channel benches that ramp the supply (function,
-power) then stopped with timestep too small at tt, 13 us into the ramp, on
-the pad cell's open core-side node, and a junction gmin of 1e-13 did not get
-them past it. The channel's configuration therefore still simulates ser_sw,
-rst_sw and trim_div from their schematics. Each of them passes its own
-configuration (DRC, LVS and its own row on its extraction).
+leak bench read 2.41, 2.58 and 3.37 pA at tt, ss_cold and ff_hot. The
+whole-channel benches that ramp the supply (function, power) then stopped
+with timestep too small at tt, 13 us into the ramp, on the pad cell's
+core-side node ``padres``. The kit's I/O netlist puts the body of the pad
+cell's rppd on ``sub!``, which it never declares global, so in ngspice that
+node was held only by the shunt. Every fixture that places the pad cell now
+declares ``sub!`` global and ties it to ground through 1 mOhm, as the die's
+substrate is, and the channel's configuration simulates ser_sw, rst_sw and
+trim_div from their extraction. The startup bench's lower junction gmin,
+which had been tried against the same stall, then left no operating point at
+ss_cold and was taken out. In this configuration the recovery bench at
+ff_hot misses 100 uV (signoff/pending).
+
+The two planted faults that patch a drawn leaf (the divider's missing leg
+and VQ tied to VDD) now change its layout as well as its schematic, and
+their build extracts it again, because the channel simulates the extraction.

@@ -27,12 +27,17 @@ Fix
 
 The whole-channel benches run the same synthesised gate-level netlist
 (``build/blank_seq/blank_seq.v``) in Icarus through ngspice's d_cosim, with
-the kit's ``sg13g2_buf_1`` at transistor level driving each switch line
-(``benches/cosim``). The function bench then takes under 2 minutes at tt. The
+the netlist's last-stage cells at transistor level driving the switch lines
+(``benches/cosim``): the AND2 to RST_B and the inverters to RST, SER and
+FAST, and an inverter in place of the blanking latch's output stage on
+SER_B. The lines thus keep the order and skew of the netlist, which the
+reset switch's charge at the RECORD edge once depended on
+(doc/notes/record_edge_charge.rst). The function bench then takes under 2
+minutes at tt. The
 logic itself is checked in Icarus by the ``seq`` bench on the RTL and on the
 netlist, and the stock flow times the routed netlist. The channel with
 every logic cell at transistor level is not shown by any run. The plan
 (shoal-front architecture, section Verification) now takes the gate-level netlist in
-Icarus through d_cosim, with the kit's buffers at transistor level on the
-switch lines, as the whole-channel bench, since the specification asks that
+Icarus through d_cosim, with kit cells at transistor level on the switch
+lines, as the whole-channel bench, since the specification asks that
 the logic act during the run, so the item has left the pending list.

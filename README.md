@@ -104,17 +104,18 @@ gain of at least 60 dB), `signoff/trim_div.toml` (the divider's fixed part
 and its least code step), `signoff/ser_sw.toml` (S_ser's on-resistance and
 the held TOP's leakage) and `signoff/rst_sw.toml` (VQ's step at the RECORD
 edge), each with DRC, LVS and extraction of its layout. The channel's
-configuration simulates ota, fb_gm and cap_array from their extraction but
-still trim_div, ser_sw and rst_sw from their schematics: with those three
-extracted, the whole-channel benches lost their operating points
-(doc/notes/extracted_switches.rst).
+configuration now simulates all six drawn blocks from their extraction
+(doc/notes/extracted_switches.rst), and the channel's co-simulation drives
+the switch lines from the sequencer netlist's own last-stage cells. The
+results table above comes from the run before that change. With it the
+recovery bench at ff_hot misses the specification's 100 uV, nominally and in
+samples, which `signoff/pending` lists with their figures.
 The crossings of the specification's ranges (slow and cold at high supply,
 fast and hot at low supply, passives against devices) are in
 `doc/crossings.rst`.
 
 Every row that is not met, and every part of the specification that is not
-built yet, stands in `signoff/pending` with its figure and reason; the list
-is empty.
+built yet, stands in `signoff/pending` with its figure and reason.
 `doc/datasheet.rst` gives every corner, `doc/design_review.rst` lists the
 faults found in the plan, in simulation and in layout, and `doc/notes/` holds
 a short note on each design failure.
@@ -146,6 +147,10 @@ make test   # builds from source and runs the tests
 mismatch samples (about 15 minutes on 8 cores, too long for CI) and writes
 the model's trim yield to doc/trim_yield.rst. `make -j4 crossings` runs the
 short benches at the crossings of the ranges.
+`make recovery-reference` runs the recovery bench at ff_hot once more with
+its transient's print step and largest step quartered
+(signoff/reference/recovery.toml, about 6 minutes of one core, outside CI),
+to show how far the recovery figure depends on the step.
 
 `make plots` draws the datasheet plots in `doc/plots` from the folder of the
 last sign-off run. It never simulates, and it stops on a missing or
@@ -167,4 +172,4 @@ psrr, hp_corner, recovery) in `PLOTS`.
 | tests | pytest tests, Icarus benches of the sequencer, and their inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the datasheet, the design review, the crossings, the notes on design failures, the layout plots and the datasheet plots (doc/plots) |
-| mk | Makefile parts: layout, crossings, trim yield, plots |
+| mk | Makefile parts: layout, crossings, trim yield, plots, the recovery reference |
