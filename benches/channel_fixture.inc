@@ -14,6 +14,12 @@ RSUP vsup vdd 1
 * the operating point unsolved at ss_cold. On VDD's own 20 us ramp, ngspice stalled at ff_hot in
 * the pad cell's DCNDiode as GUARD crossed 89 mV, where the kit's model steps its reverse current.
 VIOVDD iovdd 0 PWL(0 0 10u 3.3)
+* Trapezoidal integration through the ramp. GUARD, unheld until VDD is up, crosses three times
+* n UT of the pad cell's junction diodes, where ngspice's diode model leaves its forward
+* expression for its reverse one and the kit's diodes step in current. With the switch lines on
+* the netlist's last-stage cells, gear stopped there with timestep too small (at 78 mV at tt,
+* 89.5 mV at ff_hot); trap passed every corner of function, startup and power.
+.option method=trap
 * supply decoupling, as the macro's own well and wiring capacitance would give
 XDEC vdd 0 cap_cmim w=20u l=20u
 IBIAS 0 ibias DC 1u

@@ -19,12 +19,15 @@ runs at the same corner. The crossings of the ranges (slow and cold at
 1.32 V, fast and hot at 1.08 V, devices against passives) are in the table of
 the crossings (doc/crossings.rst).
 
-The reset switch's dummy on X has since been given its sampled drive (VQ),
-and the kit's pad cell has moved out of the macro onto GUARD. The sign-off
-run of that change is in the README's results table; it moves supply
-rejection to 60.6 dB and recovery to 72.9 uV (94.9 uV in the worst sample)
-at ff_hot and leaves the other rows within a few tenths of the figures
-below, which are not yet rewritten.
+Since that run the reset switch's dummy on X has been given its sampled drive
+(VQ), the kit's pad cell has moved out of the macro onto GUARD, the trim
+divider and both switches are simulated from their extraction too, and the
+reset switch's dummies now act from RST inside the cell. The sign-off run of
+the last change is in the README's results table. The recovery figures below
+(the performance table's recovery row and the Recovery section) and the
+Layout section come from that run or from the drawn blocks' own runs, which
+they name; the other figures are not yet rewritten, and the README's table
+gives their worst values in that run.
 
 Block diagram
 -------------
@@ -205,15 +208,20 @@ Performance
      - 0.027
      - 1.0
    * - recovery 1 ms after blanking (uV at the input)
-     - 16.1
-     - 11.2
-     - 32.3
+     - 15.8
+     - 17.0
+     - 7.5
      - 100
    * - output excursion after the pulse (mV)
-     - 17.4
+     - 17.9
      - 10.7
-     - 27.4
+     - 30.2
      - 200
+   * - OUTP's step at the RECORD edge (mV)
+     - 0.03
+     - 0.13
+     - 0.18
+     - -0.5 to 0.5 (own row)
    * - step of the filtered reference when FAST falls (mV)
      - 0.028
      - 0.013
@@ -244,10 +252,15 @@ The fixed part of the trim divider comes from ``signoff sim
 signoff/shoal_front.toml divider -j 3`` on commit c54c565, a DC sweep of the
 divider alone from a 2 nA unit current. Over ten mismatch samples at tt,
 supply rejection is 49.67 to 49.92 dB.
-Recovery reads 1.1 to 38.6 uV over ten samples at tt and 5.8 to 49.7 uV over
-ten at ff_hot, each at its own trimmed code. The recovery figure is divided
-by the lowest allowed gain (42.2), so it is pessimistic by about 1 dB. The
-noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's mirrors,
+In the README's sign-off run, recovery reads 8.2 to 50.9 uV over ten samples
+at tt and 1.1 to 49.6 uV over ten at ff_hot, each at its own trimmed code,
+against the 60 uV of the own margin row that keeps 40 uV of the limit for the
+macro's wiring. The worst samples are set by the gap of -3.9 and -3.5 mV
+between OUTP during the reset and before the pulse, which the offsets of the
+OTA and the transconductor and the current into X set, and about 56 % of
+which the high-pass still holds 1 ms later; the RECORD step adds little. The recovery figure
+is divided by the lowest allowed gain (42.2), so it is pessimistic by about
+1 dB. The noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's mirrors,
 the transconductor and the input pair each add more than at tt
 (doc/notes/ota_noise.rst).
 The midband gain sits 0.08 dB above the capacitor ratio because the
@@ -376,9 +389,9 @@ Recovery
 The plot shows OUTP at ff_hot around one biphasic pulse, less its level
 before the pulse, at the code that the trim search finds for that corner.
 The short spikes at the pulse's edges and at the start and end of RECONNECT
-stay within 27.4 mV, against the 200 mV that the specification allows, and
-1 ms after blanking OUTP is 1.36 mV from its earlier level (32.3 uV at the
-input).
+stay within 30.2 mV, against the 200 mV that the specification allows, and
+1 ms after blanking OUTP is 0.32 mV from its earlier level (7.5 uV at the
+input). When S_rst opens at the end of RECONNECT, OUTP moves by 0.18 mV.
 
 .. image:: plots/recovery.png
 
@@ -412,10 +425,8 @@ The OTA, the feedback transconductor, the capacitor array, the trim divider,
 the series switch and the reset switch are drawn from the kit's PCells, each
 by a short script of its own in layout/, and each passes DRC and LVS in its
 own configuration (signoff/ota.toml, fb_gm.toml, cap_array.toml,
-trim_div.toml, ser_sw.toml, rst_sw.toml). The channel's own figures still
-simulate the trim divider and both switches from their schematics, because
-the whole-channel benches lost their operating points with those three
-extracted (doc/notes/extracted_switches.rst).
+trim_div.toml, ser_sw.toml, rst_sw.toml). The channel's benches simulate all
+six from their extraction.
 
 The trim divider places all 57 of its 4/10 um units in one array of three
 rows, with a dummy at each end of every row. Each leg's two units sit
@@ -469,17 +480,22 @@ With the pad at REF, as the AC benches' low-impedance source holds it, the
 on-resistance at ss_cold is 2.6 kOhm, which only adds a pole near 3 MHz with
 C1.
 
-The reset switch (119.2 by 59.2 um) holds S_rst with its X-side dummy on one
+The reset switch (115.5 by 59.2 um) holds S_rst with its X-side dummy on one
 side and its OUTP-side dummy on the other, in one diffusion row at the left
-edge, where X and OUTP leave towards the array and the OTA. The 5 pF hold
-capacitor of VQ and the delay capacitor and resistor sit to the right, away
-from X. On the extraction X takes 0.77 fF of wiring to VSS, 1.31 fF to S_rst's
-gate and 1.20 fF to the X-side dummy's gate, which roughly cancel at the edge,
-and 3.7 fF to OUTP from S_rst's own metal columns, which adds about 0.9 % to
-CF. Its own row is VQ's step at the RECORD edge, with X and OUTP held at
-0.35 V and RST and RST_B driven by 0.3 ns edges (``signoff run
-signoff/rst_sw.toml``): 0.34, 0.23 and 0.49 mV at tt, ss_cold and ff_hot,
-against 1 mV.
+edge, where X and OUTP leave towards the array and the OTA. S_rst's gate line
+(RSTG) runs on Metal3 between the gate lines of the two dummies, 0.75 um from
+each, so that it couples the same 4.5 fF to both. The dummies' drivers, the
+transmission gate in front of S_rst's gate and the sample switch of VQ with
+its delay sit in a row at the top right, the 5 pF hold capacitor of VQ fills
+the middle and the 16 um delay capacitor sits at the bottom right, away from
+X. On the extraction
+(``signoff run signoff/rst_sw.toml``) X takes 1.02 fF of wiring to VSS,
+1.30 fF to S_rst's gate and 1.22 fF to the X-side dummy's gate, which roughly
+cancel at the edge, and 3.66 fF to OUTP from S_rst's own metal columns, which
+adds about 0.9 % to CF; no net of the cell is left floating. Its own row is
+VQ's step at the RECORD edge, with X and OUTP held at 0.35 V and RST and
+RST_B driven by 0.3 ns edges: 0.39, 0.31 and 0.41 mV at tt, ss_cold and
+ff_hot, against 1 mV.
 
 .. image:: ota.png
 
@@ -499,18 +515,18 @@ Not verified
 - ESD robustness is not simulated (see Pad protection).
 - The channel at transistor level with the kit's logic cells: the whole
   channel runs the synthesised sequencer in Icarus, and the kit's cells at
-  transistor level only as buffers on the switch lines. The sequencer's
-  timing comes from the stock flow instead.
+  transistor level only as the netlist's last-stage cells on the switch
+  lines, with an inverter in place of the blanking latch's output stage.
+  The sequencer's timing comes from the stock flow instead.
 - Noise is from .noise, which has no periodic analysis, so the noise of the
   clocked sequencer and of switch charge is not included.
 - Mismatch is drawn at tt (and at ff_hot for recovery). At ss_cold, two of
   ten supply-rejection samples found no operating point in a one-off run
   (design review, S-10).
 - The recovery, function and power benches were not run at the crossings.
-- The layouts of pad_guard, esd_in, rst_sw, bias, buffer and mux_tg are
-  not drawn, and the channel's benches do not use the layouts of trim_div and
-  ser_sw yet. Those blocks are simulated from their schematics with estimated
-  wire loads.
+- The layouts of pad_guard, esd_in, bias, buffer and mux_tg are not drawn.
+  Those blocks are simulated from their schematics with estimated wire
+  loads, and the wiring between the blocks waits for the macro's assembly.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of

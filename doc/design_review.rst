@@ -8,18 +8,20 @@ S-1 to S-5. The review of the first channel (Design review of the plan,
 second round) added DR-7 to DR-16, and the review of the signed-off channel
 (third round) DR-17 to DR-25, and the repairs that followed added I-5
 to I-7; the layout and the crossings added S-6 to S-8, and the model bench
-and the mismatch runs added S-9 and S-10. Each line names the run
-that shows it closed, or states why it is still open.
+and the mismatch runs added S-9 and S-10. The recovery bench with the reset
+switch extracted added DR-26. Each line names the run that shows it closed,
+or states why it is still open.
 
 Unless a line says otherwise, figures come from ``signoff run
 signoff/shoal_front.toml -j 8`` on commit 5727e77 (the last run before the
-pad guard and the model; the README and the datasheet quote the later
-sign-off run of commit ac4c724), in which ota, fb_gm and cap_array are simulated
+pad guard and the model; the README quotes the sign-off run of the latest
+change), in which ota, fb_gm and cap_array are simulated
 from their extracted netlists (Magic, with their wiring capacitance) and
 every other block from its schematic. Signoff labels such rows "met on the
 schematic", since the core is not extracted whole. Earlier figures in a line
 name their own run. The same rows with every block from its schematic, which
-must keep margin for the extracted core, are in the README's results table.
+must keep margin for the extracted core, were not rerun for the later
+changes.
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +340,9 @@ must keep margin for the extracted core, are in the README's results table.
        psrr_margin and psrr_margin_mismatch, at least 56 dB, and the planted
        fault vq_tied_to_vdd.
      - ``psrr`` bench in the sign-off run of this change (``signoff run signoff/shoal_front.toml -j 8``, SIGNOFF PASS, with ota, fb_gm and cap_array extracted): 61.7, 61.9 and 60.6 dB at tt, ss_cold and ff_hot, 61.5 to 61.7 dB in ten samples, and the planted fault caught. The target of 58 dB is met
-       on the schematic of the new leaves; on their extraction not yet (see
-       DR-25 below). Open for the extracted switches.
+       on the schematic of the new leaves and, in the sign-off run of DR-26's
+       fix, on their extraction: 61.9, 62.2 and 60.9 dB at tt, ss_cold and
+       ff_hot, 61.8 to 62.0 dB in ten samples. Closed.
    * - DR-18
      - The kit's pad cell sat inside afe, but it is a pad-ring cell.
      - Medium
@@ -399,3 +402,10 @@ must keep margin for the extracted core, are in the README's results table.
        The channel now simulates all three from their extraction. The
        coupling among the macro's nets waits for the assembly.
      - Open.
+   * - DR-26
+     - Recovery at ff_hot missed 100 uV, nominally and in nine of ten
+       samples, with rst_sw extracted.
+     - High
+     - Both dummies driven from RST inside rst_sw, S_rst's gate through a
+       transmission gate (doc/notes/record_edge_charge.rst).
+     - Own rows record_step and recovery_margin; sign-off run of the fix.

@@ -43,6 +43,9 @@ def kit_pcell(library, name, params, folder):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
     tag = "_".join(f"{key}{value}" for key, value in sorted(params.items())).replace(".", "p")
     cell_name = f"{name}_{tag}"
+    drawn = next((cell for cell in library.cells if cell.name == cell_name), None)
+    if drawn is not None:
+        return drawn
     folder.mkdir(parents=True, exist_ok=True)
     script, out = folder / "pcell.py", folder / f"{cell_name}.gds"
     script.write_text(GENERATOR)

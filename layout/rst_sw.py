@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Layout of the reset switch."""
-import math
-
 import gdstk
 
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, THICKOX, TOPMETAL1, TOPVIA1, VIA1, VIA2,
@@ -11,19 +9,23 @@ PITCH = 0.83
 ROW_Y = 3.0
 DUMMY_X, SWITCH_X = 1.0, 5.62
 SWITCH_FINGERS, DUMMY_FINGERS = 6, 3
+DUMMY_LENGTH = 0.455
 
 # MIM origins, the hold capacitor beside the switch column and the delay capacitor under the logic
 HOLD = (17.0, 1.0, 58.0)
-DELAY = (78.0, 1.0, 36.0)
+DELAY = (96.0, 1.0, 16.0)
 
 # logic rows: substrate tie, NMOS tops, PMOS bottoms, n-well ties, keeper
 TAP_N, TOP_N, BOTTOM_P, TAP_P, KEEPER_Y = 40.0, 43.0, 46.0, 49.0, 51.5
-# one column of the logic for each gate: sample switch, driver, inverter B, inverter A
-SAMPLE_X, DRIVER_X, BUFFER_X, DELAY_X = 80.5, 84.0, 90.0, 94.0
+# one column of the logic for each gate: sample switch, the two dummy drivers, inverters B and A, and
+# the delay's transmission gate
+SAMPLE_X, DRIVER_X, DUMO_X, BUFFER_X, DELAY_X, GATE_X, RSTG_X = 80.5, 84.0, 90.0, 94.0, 98.0, 103.0, 110.0
 KEEPER_X = 90.0
+GATE_LENGTH = 4.0
+RST_X = 113.5
 
 # trunks on Metal3 from the switch column to the logic, under the hold capacitor
-DUMG_Y, RST_Y, RST_B_Y = 43.6, 44.4, 55.0
+DUMG_Y, RSTG_Y, DUMO_Y, RST_B_Y = 43.6, 44.75, 45.9, 55.0
 
 
 def stack(cell, x, y, layers):
@@ -31,14 +33,39 @@ def stack(cell, x, y, layers):
         via(cell, layer, x, y)
 
 
-def gate_tab(cell, x, length, edge, side):
-    # poly tab on a single short gate, reaching past the right column, contacted beyond it
+def gate_tab(cell, x, length, edge, side, contact=1.35):
+    # poly tab on a single gate, reaching past the right column of a short one, contacted at x + contact
     near, far = edge + side * 0.18, edge + side * 1.0
-    rect(cell, GATPOLY, x + 0.34, min(near, far), max(x + 0.34 + length, x + 1.6), max(near, far))
+    rect(cell, GATPOLY, x + 0.34, min(near, far), max(x + 0.34 + length, x + contact + 0.25), max(near, far))
     cy = edge + side * 0.6
-    rect(cell, CONT, x + 1.27, cy - 0.08, x + 1.43, cy + 0.08)
-    rect(cell, METAL1, x + 1.22, cy - 0.13, x + 1.48, cy + 0.13)
+    rect(cell, CONT, x + contact - 0.08, cy - 0.08, x + contact + 0.08, cy + 0.08)
+    rect(cell, METAL1, x + contact - 0.13, cy - 0.13, x + contact + 0.13, cy + 0.13)
     return cy
+
+
+def transmission_gate(cell, library, folder, x, widths, length):
+    """NMOS under PMOS at column x, gates on the VDD and VSS ties; return the joined (left, right) columns.
+
+    The NMOS gate rises to the VDD tie and the PMOS gate falls to the VSS tie on Metal2, so the
+    two tabs take their contacts at different points along the gate.
+    """
+    gate_n = kit_pcell(library, "nmosHV", {"w": f"{widths[0]}u", "l": f"{length}u", "ng": "1"}, folder)
+    gate_p = kit_pcell(library, "pmosHV", {"w": f"{widths[1]}u", "l": f"{length}u", "ng": "1"}, folder)
+    cell.add(gdstk.Reference(gate_n, (x, TOP_N - widths[0])))
+    cell.add(gdstk.Reference(gate_p, (x, BOTTOM_P)))
+    # a short gate's contacts stand clear of the right columns' strap
+    near = 1.35 if length > 1.0 else 1.6
+    apart = max(length - 0.65, near + 1.0)
+    high = gate_tab(cell, x, length, BOTTOM_P, -1, contact=apart)
+    low = gate_tab(cell, x, length, TOP_N, 1, contact=near)
+    left, right = x + 0.15, x + length + 0.53
+    for column in (left, right):
+        rect(cell, METAL1, column - 0.08, TOP_N - 0.1, column + 0.08, BOTTOM_P + 0.1)
+    for gate_x, y0, y1 in ((x + near, low, TAP_P + 0.5), (x + apart, TAP_N + 0.5, high)):
+        via(cell, VIA1, gate_x, y0)
+        via(cell, VIA1, gate_x, y1)
+        rect(cell, METAL2, gate_x - 0.2, y0 - 0.2, gate_x + 0.2, y1 + 0.2)
+    return left, right
 
 
 def plate_tab(cell, x, y, horizontal):
@@ -64,12 +91,13 @@ def rst_sw(library, folder):
     S_rst and the OUTP-side dummy are one diffusion of 9 fingers of 10 um whose outer
     columns are OUTP, so X sits only on S_rst's three inner columns and on the X-side
     dummy. X leaves to the left on Metal2 across the middle of the row and OUTP on a
-    Metal1 strap under it. The gate resistors stand above the row, beyond its substrate
-    tie, so that RST and RST_B enter at the top of the column, far from X and OUTP.
+    Metal1 strap under it. S_rst's gate and the dummies' gates rise to trunks from the
+    logic, where RST comes in from the top edge to the dummies' drivers and, through a
+    transmission gate, to S_rst's trunk.
 
-    The hold capacitor fills the middle, and the delay capacitor, the delay resistor and
-    the logic sit at the right, the logic above the delay capacitor. Both bottom plates are
-    VSS, so the trunks of RST, RST_B and DUMG pass under the hold capacitor shielded.
+    The hold capacitor fills the middle, and the delay capacitor and the logic sit at the
+    right, the logic above the delay capacitor. Both bottom plates are VSS, so the trunks
+    of RSTG, RST_B, DUMG and DUMO pass under the hold capacitor shielded.
     """
     top = gdstk.Cell("rst_sw")
     library.add(top)
@@ -77,18 +105,19 @@ def rst_sw(library, folder):
     # place the switch row, bottoms aligned
     fingers = SWITCH_FINGERS + DUMMY_FINGERS
     row = kit_pcell(library, "nmosHV", {"w": f"{10 * fingers}u", "l": "0.45u", "ng": str(fingers)}, folder)
-    dummy = kit_pcell(library, "nmosHV", {"w": "28u", "l": "0.45u", "ng": "4"}, folder)
+    dummy = kit_pcell(library, "nmosHV", {"w": f"{10 * DUMMY_FINGERS}u", "l": f"{DUMMY_LENGTH}u", "ng": str(DUMMY_FINGERS)},
+                      folder)
     top.add(gdstk.Reference(dummy, (DUMMY_X, ROW_Y)))
     top.add(gdstk.Reference(row, (SWITCH_X, ROW_Y)))
-    dummy_columns = [DUMMY_X + PITCH * k for k in range(5)]
+    dummy_columns = [DUMMY_X + (DUMMY_LENGTH + 0.38) * k for k in range(DUMMY_FINGERS + 1)]
     columns = [SWITCH_X + PITCH * k for k in range(fingers + 1)]
     x_columns = dummy_columns + columns[1:SWITCH_FINGERS:2]
     outp_columns = columns[0:SWITCH_FINGERS:2] + columns[SWITCH_FINGERS:]
     right = columns[-1] + 0.3
 
-    # contact DUMG, RSTG and RSTBG on bars above the row
+    # contact DUMG, RSTG and DUMO on bars above the row
     split = SWITCH_X + SWITCH_FINGERS * PITCH
-    dumg_y = gate_bar(top, DUMMY_X + 0.34, dummy_columns[-1] - 0.04, ROW_Y + 7.0, 1)
+    dumg_y = gate_bar(top, DUMMY_X + 0.34, dummy_columns[-1] - 0.035, ROW_Y + 10.0, 1)
     gate_y = gate_bar(top, SWITCH_X + 0.34, split - 0.04, ROW_Y + 10.0, 1)
     gate_bar(top, split + 0.34, columns[-1] - 0.04, ROW_Y + 10.0, 1)
 
@@ -117,27 +146,19 @@ def rst_sw(library, folder):
     label(top, METAL1, "VSS", 1.0, tie_y + 0.5)
     rect(top, THICKOX, 0.2, ROW_Y - 0.6, tie_right + 0.3, tie_y + 1.6)
 
-    # stand the gate resistors above the tie, RSTG's over S_rst and RSTBG's over the OUTP-side dummy
-    resistor = kit_pcell(library, "rppd", {"w": "0.5u", "l": "20u", "b": "0"}, folder)
-    base = ROW_Y + 15.0
-    head_top = base + 20.28
+    # raise RSTG and DUMO from their bars to their trunks, and take RST_B from the top edge to its trunk
     summit = HOLD[1] + HOLD[2] + 0.6
-    centres = {"RST": 7.25, "RST_B": 11.75}
-    for net, centre in centres.items():
-        top.add(gdstk.Reference(resistor, (centre - 0.25, base)))
-        via(top, VIA1, centre, gate_y)
-        via(top, VIA1, centre, base - 0.28)
-        rect(top, METAL2, centre - 0.2, gate_y, centre + 0.2, base - 0.28)
-
-        # take the far end up to the top edge
-        via(top, VIA1, centre, head_top)
-        rect(top, METAL2, centre - 0.2, head_top, centre + 0.2, summit)
-        label(top, METAL2, net, centre, summit - 0.3)
-    rst_x, rst_b_x = centres["RST"], centres["RST_B"]
+    rstg_x, rst_b_x, dumo_x = 7.25, 11.75, 12.6
+    for x, y in ((rstg_x, RSTG_Y), (dumo_x, DUMO_Y)):
+        via(top, VIA1, x, gate_y)
+        via(top, VIA2, x, y)
+        rect(top, METAL2, x - 0.2, gate_y, x + 0.2, y + 0.2)
+    rect(top, METAL2, rst_b_x - 0.2, RST_B_Y, rst_b_x + 0.2, summit)
+    label(top, METAL2, "RST_B", rst_b_x, summit - 0.3)
 
     # place the hold and delay capacitors, bottom plates bridged on Metal5
     hold = kit_pcell(library, "cmim", {"w": "58u", "l": "58u"}, folder)
-    delay = kit_pcell(library, "cmim", {"w": "36u", "l": "36u"}, folder)
+    delay = kit_pcell(library, "cmim", {"w": f"{DELAY[2]:g}u", "l": f"{DELAY[2]:g}u"}, folder)
     top.add(gdstk.Reference(hold, HOLD[:2]))
     top.add(gdstk.Reference(delay, DELAY[:2]))
     hold_right = HOLD[0] + HOLD[2]
@@ -151,6 +172,7 @@ def rst_sw(library, folder):
     pairs = {
         SAMPLE_X: (None, (2.0, 0.45)),
         DRIVER_X: ((0.5, 2.0), (1.2, 0.45)),
+        DUMO_X: ((0.5, 2.0), (1.2, 0.45)),
         BUFFER_X: ((1.0, 0.45), (2.0, 0.45)),
         DELAY_X: ((0.5, 0.45), (1.0, 0.45)),
     }
@@ -178,10 +200,10 @@ def rst_sw(library, folder):
         gates[x] = x + 1.35
 
     # lay the ties: VSS under the NMOS, VQ's well and VDD's well above the PMOS
-    logic_left, logic_right = SAMPLE_X - 1.0, KEEPER_X + 21.5
+    logic_left, logic_right = SAMPLE_X - 1.0, RST_X + 1.0
     tap = kit_pcell(library, "ptap1", {"w": f"{logic_right - logic_left:.2f}u", "l": "1u"}, folder)
     top.add(gdstk.Reference(tap, (logic_left, TAP_N)))
-    vq_right, vdd_left = DRIVER_X + 1.8, BUFFER_X - 0.5
+    vq_right, vdd_left = DRIVER_X + 1.8, DUMO_X - 0.5
     vq_tie = kit_pcell(library, "ntap1", {"w": f"{vq_right - logic_left:.2f}u", "l": "1u"}, folder)
     vdd_tie = kit_pcell(library, "ntap1", {"w": f"{logic_right - vdd_left:.2f}u", "l": "1u"}, folder)
     top.add(gdstk.Reference(vq_tie, (logic_left, TAP_P)))
@@ -189,10 +211,10 @@ def rst_sw(library, folder):
     rect(top, NWELL, logic_left - 0.7, BOTTOM_P - 0.7, vq_right + 0.7, TAP_P + 1.7)
     rect(top, NWELL, vdd_left - 0.7, BOTTOM_P - 0.7, logic_right + 0.7, KEEPER_Y + 1.0)
 
-    # join the tie to the delay capacitor's bottom plate
+    # join the tie to the bridge between the bottom plates
     ground_x = logic_left + 0.5
     stack(top, ground_x, TAP_N + 0.5, (VIA1, VIA2, VIA3, VIA4))
-    rect(top, METAL5, ground_x - 0.2, DELAY[1] + DELAY[2], ground_x + 0.2, TAP_N + 0.7)
+    rect(top, METAL5, ground_x - 0.2, 19.0, ground_x + 0.2, TAP_N + 0.7)
 
     # place the keeper above the VDD tie, VQ at its left end
     keeper = kit_pcell(library, "pmosHV", {"w": "0.3u", "l": "20u", "ng": "1"}, folder)
@@ -226,38 +248,46 @@ def rst_sw(library, folder):
         via(top, VIA1, x1, y)
         rect(top, METAL2, x0 - 0.2, y - 0.2, x1 + 0.2, y + 0.2)
 
-    # bring RST and DUMG over from the switch column on Metal3
-    for x0, x1, y in ((rst_x, gates[DRIVER_X], RST_Y), (2.8, DRIVER_X + 0.15, DUMG_Y)):
-        via(top, VIA2, x0, y)
+    # place the two transmission gates: SDLY from RST_B, and RSTG from RST
+    gate_columns = {}
+    for x, (width, length) in ((GATE_X, (0.5, GATE_LENGTH)), (RSTG_X, (1.0, 0.45))):
+        gate_columns[x] = transmission_gate(top, library, folder, x, (0.5, width), length)
+    left, right = gate_columns[GATE_X]
+    rstg_left, rstg_right = gate_columns[RSTG_X]
+
+    # bring RSTG, DUMG and DUMO over from the switch column on Metal3
+    for x0, x1, y in ((rstg_x, rstg_left, RSTG_Y), (2.8, DRIVER_X + 0.15, DUMG_Y), (dumo_x, DUMO_X + 0.15, DUMO_Y)):
         stack(top, x1, y, (VIA1, VIA2))
         rect(top, METAL3, x0 - 0.2, y - 0.2, x1 + 0.2, y + 0.2)
     via(top, VIA1, 2.8, dumg_y)
+    via(top, VIA2, 2.8, DUMG_Y)
     rect(top, METAL2, 2.6, dumg_y, 3.0, DUMG_Y + 0.2)
 
-    # stand the delay resistor right of the delay capacitor, both ends at the top
-    # Its four segments are 49.455 um, because the rppd model counts each bend as 0.73 um of
-    # length, so it simulates the schematic's 200 um. LVS reads 201.4 um, within its 1%.
-    line = kit_pcell(library, "rppd", {"w": "0.5u", "l": "49.455u", "b": "3"}, folder)
-    line_x, line_y = DELAY[0] + DELAY[2] + 5.0, KEEPER_Y + 0.5
-    top.add(gdstk.Reference(line, (line_x, line_y), rotation=math.pi))
-    rst_b_end, sdly_end = (line_x - 0.25, line_y + 0.28), (line_x - 2.29, line_y + 0.3)
+    # bring RST down from the top edge to the drivers' gates and its gate's right columns on Metal3
+    rst_y = TOP_N + 0.6
+    for x in (gates[DRIVER_X], gates[DUMO_X], rstg_right):
+        stack(top, x, rst_y, (VIA1, VIA2))
+    via(top, VIA2, RST_X, rst_y)
+    rect(top, METAL3, gates[DRIVER_X] - 0.2, rst_y - 0.2, RST_X + 0.2, rst_y + 0.2)
+    rect(top, METAL2, RST_X - 0.2, rst_y - 0.2, RST_X + 0.2, summit)
+    label(top, METAL2, "RST", RST_X, summit - 0.3)
 
-    # take RST_B over to the far end on Metal3, above the logic
+    # take RST_B over to the gate's right columns on Metal3, above the logic
+    rst_b_y = BOTTOM_P - 1.0
     via(top, VIA2, rst_b_x, RST_B_Y)
-    stack(top, rst_b_end[0], RST_B_Y, (VIA2,))
-    rect(top, METAL3, rst_b_x - 0.2, RST_B_Y - 0.2, rst_b_end[0] + 0.2, RST_B_Y + 0.2)
-    via(top, VIA1, *rst_b_end)
-    rect(top, METAL2, rst_b_end[0] - 0.2, rst_b_end[1], rst_b_end[0] + 0.2, RST_B_Y)
+    via(top, VIA2, right, RST_B_Y)
+    rect(top, METAL3, rst_b_x - 0.2, RST_B_Y - 0.2, right + 0.2, RST_B_Y + 0.2)
+    via(top, VIA1, right, rst_b_y)
+    rect(top, METAL2, right - 0.2, rst_b_y - 0.2, right + 0.2, RST_B_Y + 0.2)
 
-    # join SDLY: the resistor's near end, the delay capacitor's top plate and inverter A
-    sdly_x = DELAY[0] + DELAY[2] - 1.0
+    # join SDLY: the gate's left columns, the delay capacitor's top plate and inverter A
+    sdly_x = DELAY[0] + 5.0
     plate_x, plate_y = plate_tab(top, sdly_x, DELAY[1] + DELAY[2], False)
     stack(top, plate_x, plate_y, (VIA2, VIA3, VIA4))
-    via(top, VIA1, *sdly_end)
     via(top, VIA1, gates[DELAY_X], sdly_y)
-    rect(top, METAL2, sdly_x - 0.2, plate_y - 0.2, sdly_x + 0.2, sdly_end[1] + 0.2)
-    rect(top, METAL2, sdly_x - 0.2, sdly_end[1] - 0.2, sdly_end[0] + 0.2, sdly_end[1] + 0.2)
-    rect(top, METAL2, gates[DELAY_X] - 0.2, sdly_y - 0.2, sdly_x + 0.2, sdly_y + 0.2)
+    via(top, VIA1, left, sdly_y)
+    rect(top, METAL2, sdly_x - 0.2, plate_y - 0.2, sdly_x + 0.2, sdly_y + 0.2)
+    rect(top, METAL2, gates[DELAY_X] - 0.2, sdly_y - 0.2, left + 0.2, sdly_y + 0.2)
 
     # cover the logic with thick oxide
     rect(top, THICKOX, logic_left - 1.0, TAP_N - 0.6, logic_right + 1.0, iunit_y + 0.8)

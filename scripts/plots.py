@@ -27,8 +27,8 @@ BAND_HZ = (100.0, 5e3)
 
 # vectors of scripts/recovery.py's wrdata, each after its own time column
 RECOVERY_WAVES = ["outp", "x", "top", "pad", "ref", "rst", "ser"]
-# the recovery bench's own window for the pre-pulse level
-PRE_PULSE_S = 0.49e-3
+# the recovery bench's own window for the pre-pulse level, and its check after S_ser closes
+PRE_PULSE_S = 0.2e-3
 CHECK_DELAY_S = 1e-3
 RECOVERY_MARGIN_S = 0.2e-3
 
@@ -211,7 +211,7 @@ def recovery_events(time, waves, vdd):
     reclosed = [edge for edge in crossings(time, waves["ser"], half, rising=True) if edge > start]
     if not reclosed or reclosed[0] > end:
         raise InputError("S_ser does not close before S_rst opens")
-    check = end + CHECK_DELAY_S
+    check = reclosed[0] + CHECK_DELAY_S
     if check > time[-1]:
         raise InputError(f"the waves stop at {time[-1] * 1e3:g} ms, before the check at {check * 1e3:g} ms")
     return {"start": start, "reclosed": reclosed[0], "end": end, "check": check,

@@ -209,10 +209,11 @@ def test_recovery_known_answer(tmp_path):
     assert events["start"] == pytest.approx(1.001e-3, abs=1e-9)
     assert events["reclosed"] == pytest.approx(1.501e-3, abs=1e-9)
     assert events["end"] == pytest.approx(1.701e-3, abs=1e-9)
-    assert events["check"] == pytest.approx(2.701e-3, abs=1e-9)
+    # 1 ms after S_ser closes, as the bench checks, not after S_rst opens
+    assert events["check"] == pytest.approx(2.501e-3, abs=1e-9)
     assert events["pre"] == pytest.approx(0.5, abs=1e-12)
     check = np.interp(events["check"], read_time, read_waves["outp"]) - events["pre"]
-    assert check == pytest.approx(3e-3 * math.exp(-1.001), rel=1e-3)
+    assert check == pytest.approx(3e-3 * math.exp(-0.801), rel=1e-3)
 
 
 def test_recovery_garbled_fails(tmp_path):

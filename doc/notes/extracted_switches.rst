@@ -36,8 +36,8 @@ declares ``sub!`` global and ties it to ground through 1 mOhm, as the die's
 substrate is, and the channel's configuration simulates ser_sw, rst_sw and
 trim_div from their extraction. The startup bench's lower junction gmin,
 which had been tried against the same stall, then left no operating point at
-ss_cold and was taken out. In this configuration the recovery bench at
-ff_hot misses 100 uV (signoff/pending).
+ss_cold and was taken out. The figures of this configuration are in the
+README's results table.
 
 The two planted faults that patch a drawn leaf (the divider's missing leg
 and VQ tied to VDD) now change its layout as well as its schematic, and

@@ -17,11 +17,12 @@ Fix
 ``blank_sw`` is split into ``ser_sw`` and ``rst_sw``, and the X-side dummy
 in rst_sw takes its gate from VQ through a thick-oxide inverter whose input
 is RST. A 2/0.45 um thick-oxide PMOS joins VQ to VDD while RST is high. Its
-gate comes from RST_B through an RC of about 200 ns that two inverters
-square up, so it opens after the dummy's gate has risen at the RECORD edge
-and VQ has come back from the dummy's draw. VQ then holds on a 5 pF MIM. The
+gate comes from RST_B through a transmission gate into a 16 um MIM that two
+inverters square up, so it opens 0.14 to 0.82 us after the RECORD edge, when
+VQ has come back from the dummy's draw. VQ then holds on a 5 pF MIM. The
 dummy's charge at that edge therefore comes from VDD, as S_rst's does. The
-OUTP-side dummy stays on RST_B, because the loop holds OUTP's ripple.
+OUTP-side dummy's inverter runs from VDD, because the loop holds OUTP's
+ripple.
 
 Three more failures shaped the cell.
 
@@ -42,9 +43,9 @@ Three more failures shaped the cell.
   with the supply that it sets.
 - The whole-channel start-up at ff_hot stopped with timestep too small in
   the kit pad cell's DCNDiode as GUARD crossed 89 mV on the supply ramp,
-  where the kit's model steps its reverse current, and at tt on the pad
-  cell's open core-side node. IOVDD now ramps in 10 us, ahead of VDD, and
-  the startup bench runs with a junction gmin of 1e-13.
+  where the kit's model steps its reverse current. IOVDD now ramps in 10 us,
+  ahead of VDD. The stall at tt on the pad cell's core-side node went once
+  the cell's ``sub!`` was tied to ground (doc/notes/extracted_switches.rst).
 
 Supply rejection on the schematic of every block but ota, fb_gm and
 cap_array (``signoff sim signoff/shoal_front.toml psrr ac noise stab``,
@@ -54,16 +55,7 @@ gain, noise and the loop margins as before.
 The recovery step
 -----------------
 
-The new drive moved the residue of S_rst's charge at the RECORD edge. In the
-recovery waveforms OUTP moves from its reset level by +1.65 mV at tt,
-+1.34 mV at ss_cold and -3.64 mV at ff_hot within 100 us of the edge, where
-the previous cell read -1.04, -1.44 and +0.01 mV. Most of this settles
-through the loop with its 9 us time constant; at ff_hot the dummy takes
-more charge from X than S_rst leaves there. The recovery row reads 22, 24
-and 73 uV on the schematic of these leaves (commit 5918767), against the
-70 uV that the schematic should keep for the extracted core. A trial with
-the driver stiffened to 7/0.45 um and S_rst's 10 kOhm gate resistor in front
-of a 29 um dummy, which copies the previous gate drive, read 33, 11 and
-112 uV and was dropped. A one-off deck of the preamp with ideal edges did
-not reproduce the channel's step at ff_hot (+0.06 mV against -3.64 mV), so
-the dummy's size is not retuned on it. Open: the step at ff_hot.
+This drive left S_rst's charge at the RECORD edge unbalanced by several
+millivolts at ff_hot, because the X-side dummy turned on late and the
+OUTP-side one early. Both dummies are now driven from RST inside the cell
+(doc/notes/record_edge_charge.rst).

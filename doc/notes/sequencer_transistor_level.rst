@@ -33,7 +33,12 @@ FAST, and an inverter in place of the blanking latch's output stage on
 SER_B. The lines thus keep the order and skew of the netlist, which the
 reset switch's charge at the RECORD edge once depended on
 (doc/notes/record_edge_charge.rst). The function bench then takes under 2
-minutes at tt. The
+minutes at tt. With these cells the benches that ramp the supply (function,
+startup, power) stopped with timestep too small at tt and ff_hot as GUARD,
+not yet held, crossed three times n UT of the pad cell's junction diodes
+(78 mV at tt, 89.5 mV at ff_hot), where ngspice's diode model changes
+expression and the kit's diodes step in current. The whole-channel fixture
+now integrates with trap, which passed every corner of the three benches. The
 logic itself is checked in Icarus by the ``seq`` bench on the RTL and on the
 netlist, and the stock flow times the routed netlist. The channel with
 every logic cell at transistor level is not shown by any run. The plan

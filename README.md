@@ -36,57 +36,71 @@ junctions that see tens of millivolts.
 ## Results
 
 The figures come from `signoff run signoff/shoal_front.toml -j 8` on the
-tree of the commit that adds the sampled drive of the reset dummy and the
-drawn switches (this README's own commit), which ends `SIGNOFF PASS`: 30 of
-30 rows and the four planted faults of that configuration. There ota, fb_gm
-and cap_array are simulated from their extracted netlists (Magic, wiring
-capacitance included, the OTA's parallel fingers merged) and every other
-block, trim_div, ser_sw and rst_sw included, from its schematic, so signoff
-labels the rows "met on the schematic". The worst value over the corners tt
-(1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C) is given, with
-mismatch rows over fixed-seed samples. The whole-channel rows (function,
-startup, recovery, power) run every analog block at transistor level with the
-synthesised sequencer netlist in Icarus. A run with every block from its
-schematic was not repeated for this change.
+tree of the commit that balances the reset switch's charge at the RECORD edge
+(this README's own commit), which ends `SIGNOFF PASS`: 33 of 33 rows and
+the four planted faults of that configuration. There the six drawn blocks,
+ota, fb_gm, cap_array, trim_div, ser_sw and rst_sw, are simulated from their
+extracted netlists (Magic, wiring capacitance included, the parallel fingers
+of ota, ser_sw and rst_sw merged) and every other block from its schematic,
+so signoff labels the rows "met on the schematic". The worst value over the
+corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C) is
+given, with mismatch rows over fixed-seed samples. The whole-channel rows
+(function, startup, recovery, power) run every analog block at transistor
+level with the synthesised sequencer netlist in Icarus and its last-stage
+cells on transistors. A run with every block from its schematic was not
+repeated for this change.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.07 dB | ss_cold | met |
+| gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.04 dB | ss_cold | met |
 | input-referred noise, 100 Hz to 5 kHz | at most 6 uVrms | 4.88 uVrms | ff_hot | met |
 | noise, stretch | at most 4.5 uVrms | 4.88 uVrms | ff_hot | missed (3.98 to 4.88) |
-| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 60.59 dB | ff_hot | met |
-| supply rejection, 10 samples | at least 40 dB | 61.53 dB | tt | met |
-| supply rejection with margin (own row) | at least 56 dB | 60.59 dB | ff_hot | met |
-| supply rejection with margin, 10 samples (own row) | at least 56 dB | 61.53 dB | tt | met |
-| supply rejection at 100 kHz, stretch | at least 30 dB | 35.44 dB | ff_hot | met |
+| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 60.86 dB | ff_hot | met |
+| supply rejection, 10 samples | at least 40 dB | 61.78 dB | tt | met |
+| supply rejection with margin (own row) | at least 56 dB | 60.86 dB | ff_hot | met |
+| supply rejection with margin, 10 samples (own row) | at least 56 dB | 61.78 dB | tt | met |
+| supply rejection at 100 kHz, stretch | at least 30 dB | 35.47 dB | ff_hot | met |
 | phase margin, recording | at least 60 deg | 88.4 deg | ff_hot | met |
-| phase margin, reset | at least 45 deg | 51.3 deg | ff_hot | met |
+| phase margin, reset | at least 45 deg | 51.4 deg | ff_hot | met |
 | phase margin, pad guard follower (own row) | at least 60 deg | 87.6 deg | ss_cold | met |
-| high-pass corner after trim | 75 to 125 Hz | 93.4 (ff_hot) to 106.0 Hz (ss_cold) | all | met |
-| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.7 to 99.3 Hz | tt | met |
+| high-pass corner after trim | 75 to 125 Hz | 94.6 (ff_hot) to 106.7 Hz (ss_cold) | all | met |
+| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.3 to 99.3 Hz | tt | met |
 | trim code found | 1 to 30 | 7 (ff_hot) to 17 (ss_cold) | all | met |
-| trim code found, 20 samples | 1 to 30 | 10 to 14 | tt | met |
-| model agreement, trimmed corner | at most 10 % | 1.65 % | ff_hot | met |
+| trim code found, 20 samples | 1 to 30 | 10 to 13 | tt | met |
+| model agreement, trimmed corner | at most 10 % | 4.09 % | ff_hot | met |
 | fixed part of the trim divider (own row) | 24 to 26 steps | 24.91 | ff_hot | met |
-| function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.26 to 33.36 dB | all | met |
+| function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.24 to 33.32 dB | all | met |
 | start-up settling | at most 1 ms | 0.082 ms | ss_cold | met |
-| recovery 1 ms after blanking | at most 100 uV | 72.9 uV | ff_hot | met |
-| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 94.9 uV | ff_hot | met |
-| output excursion after the pulse | at most 200 mV | 27.5 mV | ff_hot | met |
-| pad leakage at 70 C | at most 200 pA | 3.34 pA | ff_hot | met |
+| recovery 1 ms after blanking | at most 100 uV | 17.0 uV | ss_cold | met |
+| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 50.9 uV | tt | met |
+| recovery with 40 uV left for the macro's wiring (own row) | at most 60 uV | 17.0 uV | ss_cold | met |
+| the same, 10 samples each at tt and ff_hot (own row) | at most 60 uV | 50.9 uV | tt | met |
+| OUTP's step at the RECORD edge (own row) | -0.5 to 0.5 mV | 0.18 mV | ff_hot | met |
+| output excursion after the pulse | at most 200 mV | 30.2 mV | ff_hot | met |
+| pad leakage at 70 C | at most 200 pA | 3.38 pA | ff_hot | met |
 | power at typical | at most 22 uW | 20.64 uW | tt | met |
 | sequencer bench, failures | 0 | 0 | Icarus | met |
 | sequencer reset, unknown outputs | 0 | 0 | Icarus | met |
 | sequencer setup / hold slack | at least 0 ns | 9997.9 / 0.098 ns | flow | met |
 | sequencer routing violations | 0 | 0 | flow | met |
 | step on the filtered reference when FAST falls (own row) | at most 1 mV | 0.046 mV | ff_hot | met |
-| pre-pulse drift of the recovery baseline (own row) | at most 10 uV | 2.4 uV | ff_hot | met |
+| pre-pulse drift of the recovery baseline (own row) | at most 2 uV | 0.17 uV | ss_cold | met |
 
-Recovery at ff_hot sits near its limit, 94.9 uV in sample 7 and 72.9 uV
-nominal, where the previous reset dummy read 24 uV on the schematic. The new
-drive of the X-side dummy leaves S_rst's charge at the RECORD edge as a step
-of -3.6 mV at OUTP at ff_hot, against +1.7 mV at tt
-(doc/notes/reset_dummy_drive.rst); that step is open.
+Recovery reads 15.8, 17.0 and 7.5 uV at tt, ss_cold and ff_hot, at most
+49.6 uV over ten samples at ff_hot and 50.9 uV over ten at tt, within the 60 uV of the own
+margin rows, which keep 40 uV of the specification's 100 for the wiring of
+the assembled macro. With rst_sw extracted and the switch lines on the
+sequencer netlist's own last-stage cells, the previous reset switch left a
+step of -9.2 mV at OUTP when S_rst opened and read 126.1 uV at ff_hot. Both
+of its dummies now turn on from RST inside the cell while S_rst's gate falls,
+and the step reads at most 0.18 mV over the corners
+(doc/notes/record_edge_charge.rst). The worst samples are now set by the gap
+between OUTP during the reset and before the pulse, which the OTA's and the
+transconductor's offsets set. With the time step quartered
+(`make recovery-reference`) ff_hot reads 4.7 uV against 7.5 uV.
+The model's agreement at ff_hot moved from 1.65 to 4.09 % with this change,
+as the transistors' trimmed corner there moved from 93.4 to 94.6 Hz; the
+cause was not looked into.
 
 The model's trim yield, 10000 draws at each process corner with the mismatch
 of the model bench's transistor samples, passed every draw on the channel
@@ -104,18 +118,15 @@ gain of at least 60 dB), `signoff/trim_div.toml` (the divider's fixed part
 and its least code step), `signoff/ser_sw.toml` (S_ser's on-resistance and
 the held TOP's leakage) and `signoff/rst_sw.toml` (VQ's step at the RECORD
 edge), each with DRC, LVS and extraction of its layout. The channel's
-configuration now simulates all six drawn blocks from their extraction
-(doc/notes/extracted_switches.rst), and the channel's co-simulation drives
-the switch lines from the sequencer netlist's own last-stage cells. The
-results table above comes from the run before that change. With it the
-recovery bench at ff_hot misses the specification's 100 uV, nominally and in
-samples, which `signoff/pending` lists with their figures.
+configuration simulates all six drawn blocks from their extraction
+(doc/notes/extracted_switches.rst).
 The crossings of the specification's ranges (slow and cold at high supply,
 fast and hot at low supply, passives against devices) are in
-`doc/crossings.rst`.
+`doc/crossings.rst`; they were not rerun for this change.
 
 Every row that is not met, and every part of the specification that is not
-built yet, stands in `signoff/pending` with its figure and reason.
+built yet, stands in `signoff/pending` with its figure and reason; the list
+is empty.
 `doc/datasheet.rst` gives every corner, `doc/design_review.rst` lists the
 faults found in the plan, in simulation and in layout, and `doc/notes/` holds
 a short note on each design failure.
