@@ -36,10 +36,6 @@ ET3 t3 0 vdd 0 {b3}
 ET4 t4 0 vdd 0 {b4}
 
 XDUT pad guard out ref ibias clk stim rst_n sel t0 t1 t2 t3 t4 vdd 0 shoal_front_gl
-XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
-* The pad cell's rppd bodies sit on sub!, which its netlist never declares global, so tie it
-* to ground as the die's substrate is. Left local, it stalled the supply ramp on padres.
-.global sub!
-RSUB sub! 0 1m
+.include benches/pad_cell.inc
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 XEL tis pad electrode

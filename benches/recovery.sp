@@ -15,11 +15,7 @@ VIOVDD iovdd 0 DC 3.3
 * instance inside a branch gets other draws in each setting.
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 XAFE pad guard out ref ibias ser ser_b rst rst_b fast sel t0 t1 t2 t3 t4 vdd 0 afe
-XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
-* The pad cell's rppd bodies sit on sub!, which its netlist never declares global, so tie it
-* to ground as the die's substrate is. Left local, it stalled the supply ramp on padres.
-.global sub!
-RSUB sub! 0 1m
+.include benches/pad_cell.inc
 
 .if (trimming == 1)
 

@@ -26,11 +26,7 @@ RSIG src pad 50
 VIOVDD iovdd 0 DC 3.3
 VGIN refg ref DC 0 AC 0
 XGUARD pad guard refg ibguard vdd 0 pad_guard
-XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
-* The pad cell's rppd bodies sit on sub!, which its netlist never declares global, so tie it
-* to ground as the die's substrate is. Left local, it stalled the supply ramp on padres.
-.global sub!
-RSUB sub! 0 1m
+.include benches/pad_cell.inc
 
 * preamp leaves
 XSER in top ser ser_b 0 ser_sw

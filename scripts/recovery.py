@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import (TRIM_VDD, Bench, MonotonicityError, Ngspice, SimulationError,  # noqa: E402
                   command_context, hint_lines, present_hints, read_hints, search, state_lines)
+from merge_fingers import value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "recovery.sp"
@@ -22,7 +23,6 @@ COSIM_FAILURE = re.compile(r"can not be reused|mismatched XSPICE/co-simulator")
 CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*")
 INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$")
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # devices whose mismatch draw must be the same in both settings of the deck
 # devices of blocks that stay schematic, so that their names survive extraction
@@ -66,14 +66,6 @@ def build(header, netlist, code, vsup, hints, text):
     return "\n".join(lines + [".end", ""]), commands
 
 
-def seconds(text):
-    """A time such as 2u or 17.2m, in seconds."""
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a time: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
 def divide_step(commands, divisor):
     """The commands with the transient's print step and largest step divided by divisor."""
     if divisor < 1:
@@ -82,7 +74,7 @@ def divide_step(commands, divisor):
     if len(found) != 1:
         raise ValueError(f"the recovery deck needs one 'tran tstep tstop tstart tmax' line, it has {len(found)}")
     step, stop, start, largest = TRAN.match(commands[found[0]]).groups()
-    line = f"tran {seconds(step) / divisor:.6g} {stop} {start} {seconds(largest) / divisor:.6g}"
+    line = f"tran {value(step) / divisor:.6g} {stop} {start} {value(largest) / divisor:.6g}"
     return commands[:found[0]] + [line] + commands[found[0] + 1:]
 
 

@@ -276,11 +276,7 @@ RSIG src pad 50
 
 * recording: SER and RST_B at VDD, RST and SER_B at VSS, SEL at VDD
 XDUT pad guard out ref ibias vdd 0 0 vdd fast vdd t0 t1 t2 t3 t4 vdd 0 afe
-XPADCELL 0 vdd 0 iovdd guard padres sg13g2_IOPadAnalog
-* The pad cell's rppd bodies sit on sub!, which its netlist never declares global, so tie it
-* to ground as the die's substrate is. Left local, it stalled the supply ramp on padres.
-.global sub!
-RSUB sub! 0 1m
+.include {root}/benches/pad_cell.inc
 XBUS out 0 cap_cmim w=44.7u l=44.7u
 
 {hints}
