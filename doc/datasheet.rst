@@ -8,26 +8,19 @@ sequencer blanks the input around each stimulation pulse without a clock
 edge being needed to start blanking.
 
 Unless a figure names another run, it comes from ``signoff run
-signoff/shoal_front.toml -j 8`` on commit ac4c724, at the corners tt (1.2 V,
-27 C), ss_cold (1.08 V, 0 C, resistors and capacitors at their worst-case
-edge) and ff_hot (1.32 V, 70 C, best-case edge). The OTA, the feedback
-transconductor and the capacitor array are simulated from their extracted
-layouts, every other block from its schematic. Whole-channel figures run
-every analog block at transistor level with the synthesised sequencer in
-Icarus. Model figures come from the Python model with parameters from block
-runs at the same corner. The crossings of the ranges (slow and cold at
-1.32 V, fast and hot at 1.08 V, devices against passives) are in the table of
-the crossings (doc/crossings.rst).
-
-Since that run the reset switch's dummy on X has been given its sampled drive
-(VQ), the kit's pad cell has moved out of the macro onto GUARD, the trim
-divider and both switches are simulated from their extraction too, and the
-reset switch's dummies now act from RST inside the cell. The sign-off run of
-the last change is in the README's results table. The recovery figures below
-(the performance table's recovery row and the Recovery section) and the
-Layout section come from that run or from the drawn blocks' own runs, which
-they name; the other figures are not yet rewritten, and the README's table
-gives their worst values in that run.
+signoff/shoal_front.toml -j 8`` on commit 2ade0be, the run of the README's
+results table, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+resistors and capacitors at their worst-case edge) and ff_hot (1.32 V, 70 C,
+best-case edge). The six drawn blocks (the OTA, the feedback transconductor,
+the capacitor array, the trim divider, the series switch and the reset
+switch) are simulated from their extracted layouts, every other block from
+its schematic. Whole-channel figures run every analog block at transistor
+level with the synthesised sequencer in Icarus and its last-stage cells on
+transistors. Model figures come from the Python model with parameters from
+block runs at the same corner. The crossings of the ranges (slow and cold at
+1.32 V, fast and hot at 1.08 V, devices against passives) are in the table
+of the crossings (doc/crossings.rst), from an earlier circuit (see Not
+verified).
 
 Block diagram
 -------------
@@ -82,7 +75,8 @@ Pins
    * - IBIAS
      - in
      - 1 uA, about 0.33 V
-     - bias current into a diode-connected sg13_lv_nmos
+     - bias current into a diode-connected sg13_lv_nmos; must be present
+       before RST_N rises
    * - CLK
      - in
      - 100 kHz
@@ -94,7 +88,8 @@ Pins
    * - RST_N
      - in
      - active low
-     - power-on reset
+     - power-on reset; rises only once IBIAS is present, and is asserted
+       again if the bias is interrupted
    * - SEL
      - in
      - level
@@ -115,6 +110,14 @@ S_ser at once and closes S_rst (BLANK), so TOP holds the charge of C1 and the
 output stays at its baseline during the pulse. RECONNECT closes S_ser while
 CF is still shorted, so the pad's change during the pulse is absorbed into C1
 and not amplified.
+
+IBIAS must be present before RST_N rises; if the bias is interrupted, assert
+RST_N again. The reference filter is bypassed only while FAST is high, in the
+first 32 clocks of INIT. A bias that arrives after FAST has fallen brings the
+reference generator up, but the filtered REF then charges only through the
+subthreshold filter, whose pole lies below 6 Hz (a time constant above
+25 ms, against INIT's 5.1 ms), so the OTA's reference, the tissue node and
+GUARD stay off their levels and the channel does not record.
 
 Sequencer
 ---------
@@ -163,39 +166,39 @@ Performance
      - ff_hot
      - Limit
    * - gain at 1 kHz, preamplifier (dB)
-     - 34.06
-     - 34.07
      - 34.03
+     - 34.04
+     - 34.00
      - 32.5 to 34.3
    * - gain at 1 kHz, tissue to bus, whole channel (dB)
+     - 33.29
+     - 33.24
      - 33.32
-     - 33.27
-     - 33.35
      - 31.0 to 34.3
    * - input-referred noise, 100 Hz to 5 kHz (uVrms)
      - 4.30
      - 3.98
      - 4.88
      - 6.0 (4.5 stretch)
-   * - supply rejection, worst 100 Hz to 5 kHz (dB)
-     - 49.80
-     - 56.15
-     - 47.97
+   * - supply rejection, worst 100 Hz to 5 kHz, with a 50 Ohm source at the pad; lower with the electrode attached (dB)
+     - 61.90
+     - 62.18
+     - 60.86
      - 40
-   * - supply rejection at 100 kHz (dB)
-     - 36.3
-     - 37.9
-     - 35.0
+   * - supply rejection at 100 kHz, with a 50 Ohm source at the pad (dB)
+     - 36.7
+     - 38.0
+     - 35.5
      - 30 (stretch)
    * - REF ripple at 5 kHz, relative to the supply's (dB)
-     - -50.6
-     - -52.0
-     - -48.8
-     -
+     - -50.9
+     - -52.2
+     - -49.0
+     - -
    * - phase margin recording / reset (deg)
-     - 88.5 / 53.7
-     - 90.0 / 57.0
-     - 88.4 / 51.3
+     - 88.5 / 53.5
+     - 90.0 / 56.9
+     - 88.4 / 51.4
      - 60 / 45
    * - phase margin of the guard follower (deg)
      - 87.7
@@ -204,14 +207,14 @@ Performance
      - 60
    * - start-up settling after RST_N (ms)
      - 0.040
-     - 0.081
+     - 0.082
      - 0.027
      - 1.0
    * - recovery 1 ms after blanking (uV at the input)
      - 15.8
      - 17.0
      - 7.5
-     - 100
+     - 100 (60 own row)
    * - output excursion after the pulse (mV)
      - 17.9
      - 10.7
@@ -233,39 +236,49 @@ Performance
      - 24.91
      - 24 to 26 (own row)
    * - pad leakage at 70 C (pA)
-     - 2.36
-     - 2.57
-     - 3.32
+     - 2.42
+     - 2.54
+     - 3.38
      - 200
    * - GUARD minus REF at 70 C (mV)
      - -4.44
      - -4.55
      - -4.09
-     -
+     - -
    * - power (uW)
      - 20.64
-     -
-     -
+     - -
+     - -
      - 22
 
-The fixed part of the trim divider comes from ``signoff sim
-signoff/shoal_front.toml divider -j 3`` on commit c54c565, a DC sweep of the
-divider alone from a 2 nA unit current. Over ten mismatch samples at tt,
-supply rejection is 49.67 to 49.92 dB.
-In the README's sign-off run, recovery reads 8.2 to 50.9 uV over ten samples
-at tt and 1.1 to 49.6 uV over ten at ff_hot, each at its own trimmed code,
-against the 60 uV of the own margin row that keeps 40 uV of the limit for the
-macro's wiring. The worst samples are set by the gap of -3.9 and -3.5 mV
-between OUTP during the reset and before the pulse, which the offsets of the
-OTA and the transconductor and the current into X set, and about 56 % of
-which the high-pass still holds 1 ms later; the RECORD step adds little. The recovery figure
-is divided by the lowest allowed gain (42.2), so it is pessimistic by about
-1 dB. The noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's mirrors,
-the transconductor and the input pair each add more than at tt
-(doc/notes/ota_noise.rst).
-The midband gain sits 0.08 dB above the capacitor ratio because the
-transconductor's current lags at 1 kHz, and four fifths of the power is the
-OTA's current, which the noise row sets (doc/notes/gain_and_power_margin.rst).
+Supply rejection is measured at code 10 with a 50 Ohm source at the pad,
+returned to REF. With the electrode attached the pad is no longer held at
+REF, and the rejection is lower (see Not verified). The psrr bench takes its
+worst over its points at 20 a decade, the last of which below 5 kHz is
+4.47 kHz. Rejection still falls with frequency there, and the bench's curve
+at 5.02 kHz reads 61.09, 61.55 and 60.01 dB at tt, ss_cold and ff_hot. Over
+ten mismatch samples at tt the bench reads 61.78 to 61.96 dB.
+
+The fixed part of the trim divider is a DC sweep of the divider alone from
+a 2 nA unit current.
+
+Recovery reads 8.2 to 50.9 uV over ten samples at tt and 1.1 to 49.6 uV over
+ten at ff_hot, each at its own trimmed code, against the 60 uV of the own
+margin row that keeps 40 uV of the limit for the macro's wiring. The worst
+samples are set by the gap of -3.9 and -3.5 mV between OUTP during the reset
+and before the pulse, which the offsets of the OTA and the transconductor and
+the current into X set, and about 56 % of which the high-pass still holds
+1 ms later; the RECORD step adds little. The recovery figure is divided by
+the lowest allowed gain (42.2), so it is pessimistic by about 1 dB.
+
+The noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's
+mirrors, the transconductor and the input pair each add more than at tt
+(doc/notes/ota_noise.rst). The midband gain sits 0.03 to 0.06 dB above the
+capacitor ratio (33.98 dB). Before the switches were extracted it sat 0.08 dB
+above, which the transconductor's current, lagging at 1 kHz, sets; the
+present figure was not taken apart. Four fifths of the power is the OTA's
+current, which the noise row sets (both in
+doc/notes/gain_and_power_margin.rst, from runs of commit 03bb72e).
 
 .. image:: plots/gain.png
 
@@ -291,14 +304,14 @@ bench runs the same search on the model.
      - ff_hot
      - Limit
    * - corner at code 10, untrimmed, at the corner's supply and temperature (Hz)
-     - 93.7
-     - 88.4
-     - 101.7
+     - 94.6
+     - 88.7
+     - 102.0
      -
    * - corner at codes 0, 16, 31, 1.2 V and 27 C (Hz)
-     - 66.6, 109.3, 150.6
-     - 58.5, 96.1, 132.6
-     - 76.3, 125, 172
+     - 66.6, 109.5, 151.3
+     - 58.5, 96.3, 133.1
+     - 76.3, 125.9, 172.8
      -
    * - trim code found
      - 12
@@ -306,13 +319,13 @@ bench runs the same search on the model.
      - 7
      - 1 to 30
    * - corner after trim, at the corner's supply and temperature (Hz)
-     - 98.9
-     - 106.0
-     - 93.4
+     - 99.1
+     - 106.7
+     - 94.6
      - 75 to 125
 
 Over twenty mismatch samples at tt, the search finds codes 10 to 13 and the
-trimmed corner lies between 96.6 and 99.3 Hz. Code 12 at tt sits on a knife
+trimmed corner lies between 96.3 and 99.3 Hz. Code 12 at tt sits on a knife
 edge: its ratio lies within 0.002 of the target, and the operating point of
 the reference filter's TOhm node moves the ratio by about 0.3 %, so a run
 from other hints can find code 11 (doc/notes/convergence.rst).
@@ -322,10 +335,11 @@ from other hints can find code 11 (doc/notes/convergence.rst).
 The model's trim yield (Trim yield of the model, doc/trim_yield.rst) draws
 10000 parts at each process corner with the mismatch of 19 transistor
 samples, trims each at 27 C and 1.2 V and holds it at 0 and 70 C and at
-1.08 and 1.32 V. Every part passes at every corner: codes 9 to 14 at tt, 14
-to 20 at ss and 5 to 9 at ff, and held corners from 81.1 to 115.2 Hz. The
-twentieth sample's block run found no operating point at 0 C and 1.32 V and
-is listed there.
+1.08 and 1.32 V. In its run (``make trim-yield`` on commit ee7e382, an
+earlier circuit; see Not verified) every part passed at every corner: codes
+9 to 14 at tt, 14 to 20 at ss and 5 to 9 at ff, and held corners from 81.1
+to 115.2 Hz. Sample 5's block run found no operating point at 0 C and 1.32 V
+and is listed there.
 
 Model
 -----
@@ -345,42 +359,45 @@ model's noise with the bench electrode is given for the noise bench's row.
      - ss_cold
      - ff_hot
    * - trimmed corner, model / transistors (Hz)
-     - 98.8 / 98.9
-     - 105.6 / 106.0
-     - 92.4 / 93.4
+     - 97.6 / 99.1
+     - 104.6 / 106.7
+     - 90.7 / 94.6
    * - difference (limit 10 %)
-     - 0.10 %
-     - 0.44 %
-     - 1.11 %
+     - 1.54 %
+     - 1.95 %
+     - 4.09 %
    * - code, model / transistors
-     - 12 / 12
-     - 17 / 17
-     - 7 / 7
+     - 11 / 12
+     - 16 / 17
+     - 6 / 7
    * - gain at 1 kHz, model / transistors (dB)
-     - 34.06 / 34.06
-     - 34.08 / 34.07
-     - 34.02 / 34.04
+     - 34.12 / 34.03
+     - 34.14 / 34.06
+     - 34.07 / 34.02
    * - noise with 50 Ohm, model / transistors (uVrms)
      - 3.92 / 3.89
-     - 3.73 / 3.71
+     - 3.74 / 3.71
      - 4.40 / 4.37
    * - noise with the electrode, model / noise bench (uVrms)
      - 4.35 / 4.30
-     - 4.16 / 3.98
+     - 4.17 / 3.98
      - 4.82 / 4.88
-   * - supply rejection, model / transistors (dB)
-     - 49.9 / 49.8
-     - 56.7 / 56.0
-     - 48.1 / 48.0
+   * - supply rejection with a 50 Ohm source, model / transistors (dB)
+     - 63.1 / 61.1
+     - 63.6 / 61.4
+     - 61.7 / 59.8
 
 By source, the model's noise at ff_hot is 3.72 uVrms from the OTA, 2.42 from
-the transconductor, 1.75 from the electrode, 0.64 from REF and 0.30 from the
-series resistance of the pad protection and S_ser. In twenty mismatch samples
-at tt (``make trim-yield`` on commit 8bfd489) the trimmed corners differ by
-0.33 to 2.18 %, and the codes by at most two. With every block from its
-schematic (the schematic run of commit c54c565 in the README) the difference
-is at most 3.91 %, at ff_hot, where the model finds code 6 and the
-transistors code 7.
+the transconductor, 1.75 from the electrode, 0.63 from REF and 0.30 from the
+series resistance of the pad protection and S_ser. At every corner the model
+finds a code one below the transistors'. Its agreement at ff_hot read
+1.65 % before the switches and the divider were simulated from their
+extraction and the reset switch changed; the cause of the move to 4.09 % was
+not looked into. The model's agreement over mismatch samples was last taken
+before those changes and is not given here. The transistors' supply
+rejection in this table is the model bench's, on the trim bench's circuit at
+the transistors' code, with 5 kHz among its points; the performance table's
+is the psrr bench's.
 
 
 Recovery
@@ -520,13 +537,25 @@ Not verified
   The sequencer's timing comes from the stock flow instead.
 - Noise is from .noise, which has no periodic analysis, so the noise of the
   clocked sequencer and of switch charge is not included.
+- Supply rejection with the electrode on the pad: the psrr bench drives the
+  pad from a 50 Ohm source, and no bench measures it with the electrode.
+- A bias current that arrives after RST_N has risen: the channel's benches
+  apply IBIAS from the start, and none runs a late bias.
 - Mismatch is drawn at tt (and at ff_hot for recovery). At ss_cold, two of
   ten supply-rejection samples found no operating point in a one-off run
   (design review, S-10).
-- The recovery, function and power benches were not run at the crossings.
-- The layouts of pad_guard, esd_in, bias, buffer and mux_tg are not drawn.
-  Those blocks are simulated from their schematics with estimated wire
-  loads, and the wiring between the blocks waits for the macro's assembly.
+- The crossings were last run on commit 41eb094, before the reset dummy's
+  sampled drive and the extraction of the switches and the divider. The
+  recovery, function and power benches were never run at the crossings.
+- The model's trim yield was last run on commit ee7e382, before the same
+  changes.
+- The channel's benches simulate the six drawn blocks (ota, fb_gm,
+  cap_array, trim_div, ser_sw and rst_sw) from their extraction. The
+  layouts of pad_guard, esd_in, bias, buffer and mux_tg are not drawn; those
+  blocks are simulated from their schematics with estimated wire loads, and
+  the wiring between the blocks waits for the macro's assembly.
+- A run of the channel with every block from its schematic was not repeated
+  for the present circuit.
 
 The sequencer's Icarus bench reports no failure and no unknown output after
 reset, and the stock flow on the kit's platform routes it with 9997.9 ns of

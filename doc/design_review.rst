@@ -409,3 +409,9 @@ changes.
      - Both dummies driven from RST inside rst_sw, S_rst's gate through a
        transmission gate (doc/notes/record_edge_charge.rst).
      - Own rows record_step and recovery_margin; sign-off run of the fix.
+   * - DS-1
+     - The documents gave supply rejection without its 50 Ohm source, no
+       order of IBIAS and RST_N, and an earlier reset switch's figures.
+     - Low
+     - Both conditions stated; figures from the run of 2ade0be.
+     - Datasheet and README. Closed.

@@ -352,7 +352,7 @@ def draw_psrr(data, limits_rows):
     axis.set_ylabel("supply rejection (dB)")
     plain_ticks(axis.xaxis)
     axis.legend()
-    axis.set_title("Input-referred supply rejection, PAD to OUTP over VDD to OUTP")
+    axis.set_title("Input-referred supply rejection, PAD to OUTP over VDD to OUTP, 50 Ohm source at PAD")
     return fig, ""
 
 

@@ -35,9 +35,9 @@ junctions that see tens of millivolts.
 
 ## Results
 
-The figures come from `signoff run signoff/shoal_front.toml -j 8` on the
-tree of the commit that balances the reset switch's charge at the RECORD edge
-(this README's own commit), which ends `SIGNOFF PASS`: 33 of 33 rows and
+The figures come from `signoff run signoff/shoal_front.toml -j 8` on commit
+2ade0be, which balances the reset switch's charge at the RECORD edge; the run
+ends `SIGNOFF PASS`: 33 of 33 rows and
 the four planted faults of that configuration. There the six drawn blocks,
 ota, fb_gm, cap_array, trim_div, ser_sw and rst_sw, are simulated from their
 extracted netlists (Magic, wiring capacitance included, the parallel fingers
@@ -48,18 +48,18 @@ given, with mismatch rows over fixed-seed samples. The whole-channel rows
 (function, startup, recovery, power) run every analog block at transistor
 level with the synthesised sequencer netlist in Icarus and its last-stage
 cells on transistors. A run with every block from its schematic was not
-repeated for this change.
+repeated for the present circuit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | gain at 1 kHz, preamplifier | 32.5 to 34.3 dB | 34.04 dB | ss_cold | met |
 | input-referred noise, 100 Hz to 5 kHz | at most 6 uVrms | 4.88 uVrms | ff_hot | met |
 | noise, stretch | at most 4.5 uVrms | 4.88 uVrms | ff_hot | missed (3.98 to 4.88) |
-| supply rejection, 100 Hz to 5 kHz | at least 40 dB | 60.86 dB | ff_hot | met |
-| supply rejection, 10 samples | at least 40 dB | 61.78 dB | tt | met |
-| supply rejection with margin (own row) | at least 56 dB | 60.86 dB | ff_hot | met |
-| supply rejection with margin, 10 samples (own row) | at least 56 dB | 61.78 dB | tt | met |
-| supply rejection at 100 kHz, stretch | at least 30 dB | 35.47 dB | ff_hot | met |
+| supply rejection, 100 Hz to 5 kHz, with a 50 Ohm source at the pad; lower with the electrode attached | at least 40 dB | 60.86 dB | ff_hot | met |
+| the same, 10 samples | at least 40 dB | 61.78 dB | tt | met |
+| the same with margin (own row) | at least 56 dB | 60.86 dB | ff_hot | met |
+| the same with margin, 10 samples (own row) | at least 56 dB | 61.78 dB | tt | met |
+| supply rejection at 100 kHz, 50 Ohm source, stretch | at least 30 dB | 35.47 dB | ff_hot | met |
 | phase margin, recording | at least 60 deg | 88.4 deg | ff_hot | met |
 | phase margin, reset | at least 45 deg | 51.4 deg | ff_hot | met |
 | phase margin, pad guard follower (own row) | at least 60 deg | 87.6 deg | ss_cold | met |
@@ -89,22 +89,27 @@ repeated for this change.
 Recovery reads 15.8, 17.0 and 7.5 uV at tt, ss_cold and ff_hot, at most
 49.6 uV over ten samples at ff_hot and 50.9 uV over ten at tt, within the 60 uV of the own
 margin rows, which keep 40 uV of the specification's 100 for the wiring of
-the assembled macro. With rst_sw extracted and the switch lines on the
-sequencer netlist's own last-stage cells, the previous reset switch left a
-step of -9.2 mV at OUTP when S_rst opened and read 126.1 uV at ff_hot. Both
-of its dummies now turn on from RST inside the cell while S_rst's gate falls,
-and the step reads at most 0.18 mV over the corners
-(doc/notes/record_edge_charge.rst). The worst samples are now set by the gap
+the assembled macro. Both dummies of the reset switch turn on from RST inside
+the cell while S_rst's gate falls, and OUTP's step at the RECORD edge reads
+at most 0.18 mV over the corners (doc/notes/record_edge_charge.rst). The worst samples are now set by the gap
 between OUTP during the reset and before the pulse, which the OTA's and the
 transconductor's offsets set. With the time step quartered
 (`make recovery-reference`) ff_hot reads 4.7 uV against 7.5 uV.
-The model's agreement at ff_hot moved from 1.65 to 4.09 % with this change,
+
+Every supply rejection row comes from the psrr bench, which drives the pad
+from a 50 Ohm source returned to REF, at code 10. With the electrode
+attached the pad is no longer held at REF and the rejection is lower; no
+bench measures it so. The bench takes its worst over its points at 20 a
+decade, the last of which below 5 kHz is 4.47 kHz; its curve at 5.02 kHz
+reads 60.01 dB at ff_hot.
+
+The model's agreement at ff_hot moved from 1.65 to 4.09 % with commits dfe940a and 2ade0be,
 as the transistors' trimmed corner there moved from 93.4 to 94.6 Hz; the
 cause was not looked into.
 
 The model's trim yield, 10000 draws at each process corner with the mismatch
-of the model bench's transistor samples, passed every draw on the channel
-before this change (`make trim-yield`, doc/trim_yield.rst); it was not rerun. The sign-off run also
+of the model bench's transistor samples, passed every draw on the circuit of commit ee7e382
+(`make trim-yield`, doc/trim_yield.rst); it was not rerun since. The sign-off run also
 catches the planted faults: the transconductor's reference wired to X
 (supply rejection), the divider's 16-unit fixed leg left out (the divider's
 fixed part), the VQ sample switch's gate on VSS so that the reset dummy is
@@ -122,7 +127,7 @@ configuration simulates all six drawn blocks from their extraction
 (doc/notes/extracted_switches.rst).
 The crossings of the specification's ranges (slow and cold at high supply,
 fast and hot at low supply, passives against devices) are in
-`doc/crossings.rst`; they were not rerun for this change.
+`doc/crossings.rst`, from commit 41eb094; they were not rerun since.
 
 Every row that is not met, and every part of the specification that is not
 built yet, stands in `signoff/pending` with its figure and reason; the list
