@@ -4,5 +4,5 @@
 
 recovery-reference: build
 	mkdir -p build/reference
-	signoff sim signoff/reference/recovery.toml recovery_fine --corner ff_hot --samples 0 \
+	set -o pipefail; signoff sim signoff/reference/recovery.toml recovery_fine --corner ff_hot --samples 0 \
 	  --out build/reference/recovery | tee build/reference/recovery.log
