@@ -50,7 +50,12 @@ def kit_pcell(library, name, params, folder):
     script, out = folder / "pcell.py", folder / f"{cell_name}.gds"
     script.write_text(GENERATOR)
     out.unlink(missing_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit), PYTHONPYCACHEPREFIX=str(folder.resolve() / "pycache"))
+    # The kit's library writes each preprocessed PCell module to the temporary folder under a fixed
+    # name and deletes it once loaded, so two blocks drawn at once must not share that folder.
+    scratch = folder.resolve() / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit), PYTHONPYCACHEPREFIX=str(folder.resolve() / "pycache"),
+               TMPDIR=str(scratch))
     defines = {"pcell_name": name, "pcell_params": json.dumps(params), "cell_name": cell_name, "out_path": str(out)}
     command = ["klayout", "-zz", *(word for key, value in defines.items() for word in ("-rd", f"{key}={value}")), "-r", str(script)]
     done = subprocess.run(command, env=env, capture_output=True, text=True)
