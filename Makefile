@@ -40,7 +40,7 @@ extracted: layout
 seq-cosim: setup seq
 	$(PYTHON) scripts/seq_cosim.py
 
-test: setup build
+test: setup build latchup
 	$(PYTHON) -m pytest -q tests
 
 tt: setup build

@@ -445,6 +445,16 @@ own configuration (signoff/ota.toml, fb_gm.toml, cap_array.toml,
 trim_div.toml, ser_sw.toml, rst_sw.toml). The channel's benches simulate all
 six from their extraction.
 
+Every part of N+Activ outside NWell lies within 20 um of a substrate tie
+(LU.b), which ``make latchup`` checks part by part on the drawn layouts; the
+kit's deck passes a whole diffusion once any part of it is that near. The
+NMOS mirror units of the OTA (80 um wide) and of the feedback transconductor
+(40.68 um long) have a tie column in each gap of their rows, beside their
+whole length. On the present layouts ``make latchup`` reads a worst
+distance of 16.50 um in the OTA (the top of its cascodes), 4.28 um in fb_gm,
+12.00 um in ser_sw and rst_sw and 1.60 um in trim_div; cap_array has no
+N+Activ.
+
 The trim divider places all 57 of its 4/10 um units in one array of three
 rows, with a dummy at each end of every row. Each leg's two units sit
 point-symmetric about the centre unit, so every binary leg of both ladders has

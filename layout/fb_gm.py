@@ -17,7 +17,10 @@ def fb_gm(library, folder):
 
     The n-well tie runs along the top of the PMOS row, within the 20 um of LU.a of every
     unit, so the gates are contacted below the row and the sources hop over the tie on
-    Metal2 to ITAIL. INM leaves XM2's gate on Metal3 over the unit.
+    Metal2 to ITAIL. INM leaves XM2's gate on Metal3 over the unit. The NMOS units are
+    40.68 um long, so a substrate tie at their ends leaves their middle 21 um away; a tie
+    column stands in each gap of the row instead, beside the whole length of every unit
+    and within 1.3 um of it (LU.b), so each mirror unit has a column on either side.
     """
     pmos = kit_pcell(library, "pmosHV", {"w": "12u", "l": "10u", "ng": "1"}, folder)
     nmos = kit_pcell(library, "nmosHV", {"w": "3u", "l": "40u", "ng": "1"}, folder)
@@ -117,6 +120,13 @@ def fb_gm(library, folder):
     left, right = origins[0] - 1.2, origins[-1] + 3.5
     tap = kit_pcell(library, "ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, folder)
     top.add(gdstk.Reference(tap, (left, y0 - 2.0)))
+
+    # stand a 0.3 um tie column in each gap, from the strip to the top of the row, its pSD 0.4 um
+    # from the left neighbour's gate (pSD.j1) and clear of the gate tab; Metal1 bridges it to the strip
+    column = kit_pcell(library, "ptap1", {"w": "41.68u", "l": "0.3u"}, folder)
+    for x0 in origins[1:]:
+        top.add(gdstk.Reference(column, (x0 - 1.27, y0 - 1.0), rotation=math.pi / 2))
+        rect(top, METAL1, x0 - 1.55, y0 - 1.1, x0 - 1.29, y0 - 0.7)
     rect(top, THICKOX, left - 0.4, y0 - 2.6, right + 0.4, y0 + 40.95)
 
     # drop OUT straight from XM2's drain to XM4's drain

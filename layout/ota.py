@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Layout of the preamplifier OTA."""
+import math
+
 import gdstk
 
 from kit import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKOX, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
@@ -13,8 +15,11 @@ def ota(library, folder):
     - the twelve NMOS mirror units in one row, dummy, XM3 6 4 5 4 5 6 5 3 4 3 6, dummy.
       XM3 and XM6 share their centroid, as do XM4 and XM5, and each unit of a pair has the
       same mix of d1 and d2 neighbours. Gates and drains rise on Metal1 to the d1, d2, n5 and
-      n6 rails above the row. XCL sits over the row as two 82 x 41 units of cap_cmim, since
-      MIM.g allows 5625 um2 in one device, and XRZ stands at the left end of the row;
+      n6 rails above the row. A substrate tie column stands in each 1 um gap of the row, beside
+      the whole 80 um of its neighbours and within 0.4 um of them (LU.b), since the tie strip
+      below leaves the top 61 um of each unit more than 20 um away. XCL sits over the row as
+      two 82 x 41 units of cap_cmim, since MIM.g allows 5625 um2 in one device, and XRZ stands
+      at the left end of the row;
     - the input pair at the left, 64 fingers of 25 um in two rows of 2-finger units,
       ABBA over BAAB, with a dummy at each end of each row, in one n-well on the tail.
       INM's gate strips run between the rows and leave to the left, INP's run along the
@@ -66,6 +71,14 @@ def ota(library, folder):
         rect(top, METAL2, 0, y - 0.3, row_end, y + 0.3)
     tap = kit_pcell(library, "ptap1", {"w": "169.20u", "l": "1u"}, folder)
     top.add(gdstk.Reference(tap, (-5.5, 0)))
+
+    # stand a 0.3 um tie column in the middle of each gap, from the strip to the top of the units;
+    # Metal1 bridges it to the strip's Metal1
+    column = kit_pcell(library, "ptap1", {"w": "81u", "l": "0.3u"}, folder)
+    for k in range(len(order) - 1):
+        x = k * unit_pitch
+        top.add(gdstk.Reference(column, (x + 11.33, 1.0), rotation=math.pi / 2))
+        rect(top, METAL1, x + 11.05, 0.9, x + 11.31, 1.3)
     rect(top, THICKOX, -0.5, 1.4, row_end + 0.5, unit_top + 1.3)
 
     # lay the load capacitor over the mirror, two units on OUT (TopMetal1) and ncl (Metal5)

@@ -125,6 +125,11 @@ the held TOP's leakage) and `signoff/rst_sw.toml` (VQ's step at the RECORD
 edge), each with DRC, LVS and extraction of its layout. The channel's
 configuration simulates all six drawn blocks from their extraction
 (doc/notes/extracted_switches.rst).
+The kit's DRC deck, which `signoff` runs, passes a whole diffusion under the
+latch-up rule LU.b once any part of it is within 20 um of a substrate tie.
+`make latchup`, which `make test` runs, holds every part of each drawn
+block's N+Activ outside NWell to that limit (scripts/latchup.py) and prints
+the worst distance of each block.
 The crossings of the specification's ranges (slow and cold at high supply,
 fast and hot at low supply, passives against devices) are in
 `doc/crossings.rst`, from commit 41eb094; they were not rerun since.
@@ -181,7 +186,7 @@ psrr, hp_corner, recovery) in `PLOTS`.
 | cells | one SPICE subcircuit per leaf block, and the composites preamp, afe and shoal_front |
 | rtl | the sequencer in SystemVerilog |
 | benches | ngspice decks of the sign-off rows, and the d_cosim wrapper of the sequencer |
-| scripts | gm/ID tables, synthesis and conversion of the sequencer, the trim, recovery and model benches, the trim yield, the operating-point hints, the drawn blocks' benches, the merging of extracted fingers and the datasheet plots |
+| scripts | gm/ID tables, synthesis and conversion of the sequencer, the trim, recovery and model benches, the trim yield, the operating-point hints, the drawn blocks' benches, the merging of extracted fingers, the latch-up check of the layouts and the datasheet plots |
 | model | the Python model of the channel (doc/model.rst) |
 | layout | one gdstk script a drawn block (ota, fb_gm, cap_array, trim_div, ser_sw, rst_sw) and kit.py, which places the kit's PCells and draws vias and pins |
 | flow | the stock OpenROAD flow on the sequencer |
