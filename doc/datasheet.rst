@@ -8,7 +8,7 @@ sequencer blanks the input around each stimulation pulse without a clock
 edge being needed to start blanking.
 
 Unless a figure names another run, it comes from ``signoff run
-signoff/shoal_front.toml -j 8`` on commit 2ade0be, the run of the README's
+signoff/shoal_front.toml -j 8`` on commit c16d849, the run of the README's
 results table, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 resistors and capacitors at their worst-case edge) and ff_hot (1.32 V, 70 C,
 best-case edge). The six drawn blocks (the OTA, the feedback transconductor,
@@ -181,8 +181,8 @@ Performance
      - 4.88
      - 6.0 (4.5 stretch)
    * - supply rejection, worst 100 Hz to 5 kHz, with a 50 Ohm source at the pad; lower with the electrode attached (dB)
-     - 61.90
-     - 62.18
+     - 61.89
+     - 62.17
      - 60.86
      - 40
    * - supply rejection at 100 kHz, with a 50 Ohm source at the pad (dB)
@@ -197,8 +197,8 @@ Performance
      - -
    * - phase margin recording / reset (deg)
      - 88.5 / 53.5
-     - 90.0 / 56.9
-     - 88.4 / 51.4
+     - 90.0 / 56.8
+     - 88.4 / 51.3
      - 60 / 45
    * - phase margin of the guard follower (deg)
      - 87.7
@@ -211,9 +211,9 @@ Performance
      - 0.027
      - 1.0
    * - recovery 1 ms after blanking (uV at the input)
-     - 15.8
-     - 17.0
-     - 7.5
+     - 15.6
+     - 15.9
+     - 7.3
      - 100 (60 own row)
    * - output excursion after the pulse (mV)
      - 17.9
@@ -262,18 +262,18 @@ ten mismatch samples at tt the bench reads 61.78 to 61.96 dB.
 The fixed part of the trim divider is a DC sweep of the divider alone from
 a 2 nA unit current.
 
-Recovery reads 8.2 to 50.9 uV over ten samples at tt and 1.1 to 49.6 uV over
+Recovery reads 8.3 to 50.3 uV over ten samples at tt and 1.3 to 49.3 uV over
 ten at ff_hot, each at its own trimmed code, against the 60 uV of the own
 margin row that keeps 40 uV of the limit for the macro's wiring. The worst
 samples are set by the gap of -3.9 and -3.5 mV between OUTP during the reset
 and before the pulse, which the offsets of the OTA and the transconductor and
-the current into X set, and about 56 % of which the high-pass still holds
-1 ms later; the RECORD step adds little. The recovery figure is divided by
+the current into X set; their residual at OUTP is 55 and 59 % of that gap
+1 ms later, and the RECORD step adds little. The recovery figure is divided by
 the lowest allowed gain (42.2), so it is pessimistic by about 1 dB.
 
 The noise stretch row of 4.5 uVrms is missed at ff_hot, where the OTA's
 mirrors, the transconductor and the input pair each add more than at tt
-(doc/notes/ota_noise.rst). The midband gain sits 0.03 to 0.06 dB above the
+(doc/notes/ota_noise.rst). The midband gain sits 0.02 to 0.06 dB above the
 capacitor ratio (33.98 dB). Before the switches were extracted it sat 0.08 dB
 above, which the transconductor's current, lagging at 1 kHz, sets; the
 present figure was not taken apart. Four fifths of the power is the OTA's
@@ -305,13 +305,13 @@ bench runs the same search on the model.
      - Limit
    * - corner at code 10, untrimmed, at the corner's supply and temperature (Hz)
      - 94.6
-     - 88.7
-     - 102.0
+     - 88.6
+     - 101.9
      -
    * - corner at codes 0, 16, 31, 1.2 V and 27 C (Hz)
-     - 66.6, 109.5, 151.3
-     - 58.5, 96.3, 133.1
-     - 76.3, 125.9, 172.8
+     - 66.5, 109.5, 151.2
+     - 58.4, 96.2, 133.1
+     - 76.3, 125.8, 172.7
      -
    * - trim code found
      - 12
@@ -319,13 +319,13 @@ bench runs the same search on the model.
      - 7
      - 1 to 30
    * - corner after trim, at the corner's supply and temperature (Hz)
-     - 99.1
-     - 106.7
-     - 94.6
+     - 99.0
+     - 106.6
+     - 94.5
      - 75 to 125
 
 Over twenty mismatch samples at tt, the search finds codes 10 to 13 and the
-trimmed corner lies between 96.3 and 99.3 Hz. Code 12 at tt sits on a knife
+trimmed corner lies between 96.2 and 99.2 Hz. Code 12 at tt sits on a knife
 edge: its ratio lies within 0.002 of the target, and the operating point of
 the reference filter's TOhm node moves the ratio by about 0.3 %, so a run
 from other hints can find code 11 (doc/notes/convergence.rst).
@@ -359,16 +359,16 @@ model's noise with the bench electrode is given for the noise bench's row.
      - ss_cold
      - ff_hot
    * - trimmed corner, model / transistors (Hz)
-     - 97.6 / 99.1
-     - 104.6 / 106.7
-     - 90.7 / 94.6
+     - 97.5 / 99.0
+     - 107.1 / 106.6
+     - 90.7 / 94.5
    * - difference (limit 10 %)
      - 1.54 %
-     - 1.95 %
-     - 4.09 %
+     - 0.44 %
+     - 4.08 %
    * - code, model / transistors
      - 11 / 12
-     - 16 / 17
+     - 17 / 17
      - 6 / 7
    * - gain at 1 kHz, model / transistors (dB)
      - 34.12 / 34.03
@@ -389,11 +389,11 @@ model's noise with the bench electrode is given for the noise bench's row.
 
 By source, the model's noise at ff_hot is 3.72 uVrms from the OTA, 2.42 from
 the transconductor, 1.75 from the electrode, 0.63 from REF and 0.30 from the
-series resistance of the pad protection and S_ser. At every corner the model
-finds a code one below the transistors'. Its agreement at ff_hot read
-1.65 % before the switches and the divider were simulated from their
-extraction and the reset switch changed; the cause of the move to 4.09 % was
-not looked into. The model's agreement over mismatch samples was last taken
+series resistance of the pad protection and S_ser. At tt and ff_hot the
+model finds a code one below the transistors', at ss_cold the same code. Its
+agreement at ff_hot read 1.65 % before the switches and the divider were
+simulated from their extraction and the reset switch changed; the cause of
+the move to 4.08 % was not looked into. The model's agreement over mismatch samples was last taken
 before those changes and is not given here. The transistors' supply
 rejection in this table is the model bench's, on the trim bench's circuit at
 the transistors' code, with 5 kHz among its points; the performance table's
@@ -407,7 +407,7 @@ The plot shows OUTP at ff_hot around one biphasic pulse, less its level
 before the pulse, at the code that the trim search finds for that corner.
 The short spikes at the pulse's edges and at the start and end of RECONNECT
 stay within 30.2 mV, against the 200 mV that the specification allows, and
-1 ms after blanking OUTP is 0.32 mV from its earlier level (7.5 uV at the
+1 ms after blanking OUTP is 0.31 mV from its earlier level (7.3 uV at the
 input). When S_rst opens at the end of RECONNECT, OUTP moves by 0.18 mV.
 
 .. image:: plots/recovery.png

@@ -71,7 +71,7 @@ samples read -1.28 to +1.94 mV at ff_hot and -0.46 to +0.26 mV at tt, about
 three times the spread of the drive that waited for S_rst to open, because
 the charge now depends on the timing of the three gates.
 
-In the channel (the sign-off run of this fix in the README,
+In the channel (the sign-off run of this fix, commit 2ade0be,
 ``signoff run signoff/shoal_front.toml -j 8``) the RECORD step reads 0.03,
 0.13 and 0.18 mV at tt, ss_cold and ff_hot, against -9.2 mV before, and the
 recovery 15.8, 17.0 and 7.5 uV, 8.2 to 50.9 uV over ten samples at tt and 1.1

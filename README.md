@@ -36,7 +36,7 @@ junctions that see tens of millivolts.
 ## Results
 
 The figures come from `signoff run signoff/shoal_front.toml -j 8` on commit
-2ade0be, which balances the reset switch's charge at the RECORD edge; the run
+c16d849, which adds the substrate tie columns of the OTA and fb_gm; the run
 ends `SIGNOFF PASS`: 33 of 33 rows and
 the four planted faults of that configuration. There the six drawn blocks,
 ota, fb_gm, cap_array, trim_div, ser_sw and rst_sw, are simulated from their
@@ -61,20 +61,20 @@ repeated for the present circuit.
 | the same with margin, 10 samples (own row) | at least 56 dB | 61.78 dB | tt | met |
 | supply rejection at 100 kHz, 50 Ohm source, stretch | at least 30 dB | 35.47 dB | ff_hot | met |
 | phase margin, recording | at least 60 deg | 88.4 deg | ff_hot | met |
-| phase margin, reset | at least 45 deg | 51.4 deg | ff_hot | met |
+| phase margin, reset | at least 45 deg | 51.3 deg | ff_hot | met |
 | phase margin, pad guard follower (own row) | at least 60 deg | 87.6 deg | ss_cold | met |
-| high-pass corner after trim | 75 to 125 Hz | 94.6 (ff_hot) to 106.7 Hz (ss_cold) | all | met |
-| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.3 to 99.3 Hz | tt | met |
+| high-pass corner after trim | 75 to 125 Hz | 94.5 (ff_hot) to 106.6 Hz (ss_cold) | all | met |
+| high-pass corner after trim, 20 samples | 75 to 125 Hz | 96.2 to 99.2 Hz | tt | met |
 | trim code found | 1 to 30 | 7 (ff_hot) to 17 (ss_cold) | all | met |
 | trim code found, 20 samples | 1 to 30 | 10 to 13 | tt | met |
-| model agreement, trimmed corner | at most 10 % | 4.09 % | ff_hot | met |
+| model agreement, trimmed corner | at most 10 % | 4.08 % | ff_hot | met |
 | fixed part of the trim divider (own row) | 24 to 26 steps | 24.91 | ff_hot | met |
 | function, tissue to bus at 1 kHz | 31.0 to 34.3 dB | 33.24 to 33.32 dB | all | met |
 | start-up settling | at most 1 ms | 0.082 ms | ss_cold | met |
-| recovery 1 ms after blanking | at most 100 uV | 17.0 uV | ss_cold | met |
-| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 50.9 uV | tt | met |
-| recovery with 40 uV left for the macro's wiring (own row) | at most 60 uV | 17.0 uV | ss_cold | met |
-| the same, 10 samples each at tt and ff_hot (own row) | at most 60 uV | 50.9 uV | tt | met |
+| recovery 1 ms after blanking | at most 100 uV | 15.9 uV | ss_cold | met |
+| recovery, 10 samples each at tt and ff_hot | at most 100 uV | 50.3 uV | tt | met |
+| recovery with 40 uV left for the macro's wiring (own row) | at most 60 uV | 15.9 uV | ss_cold | met |
+| the same, 10 samples each at tt and ff_hot (own row) | at most 60 uV | 50.3 uV | tt | met |
 | OUTP's step at the RECORD edge (own row) | -0.5 to 0.5 mV | 0.18 mV | ff_hot | met |
 | output excursion after the pulse | at most 200 mV | 30.2 mV | ff_hot | met |
 | pad leakage at 70 C | at most 200 pA | 3.38 pA | ff_hot | met |
@@ -86,15 +86,15 @@ repeated for the present circuit.
 | step on the filtered reference when FAST falls (own row) | at most 1 mV | 0.046 mV | ff_hot | met |
 | pre-pulse drift of the recovery baseline (own row) | at most 2 uV | 0.17 uV | ss_cold | met |
 
-Recovery reads 15.8, 17.0 and 7.5 uV at tt, ss_cold and ff_hot, at most
-49.6 uV over ten samples at ff_hot and 50.9 uV over ten at tt, within the 60 uV of the own
+Recovery reads 15.6, 15.9 and 7.3 uV at tt, ss_cold and ff_hot, at most
+49.3 uV over ten samples at ff_hot and 50.3 uV over ten at tt, within the 60 uV of the own
 margin rows, which keep 40 uV of the specification's 100 for the wiring of
 the assembled macro. Both dummies of the reset switch turn on from RST inside
 the cell while S_rst's gate falls, and OUTP's step at the RECORD edge reads
-at most 0.18 mV over the corners (doc/notes/record_edge_charge.rst). The worst samples are now set by the gap
+at most 0.18 mV over the corners (doc/notes/record_edge_charge.rst). The worst samples are set by the gap
 between OUTP during the reset and before the pulse, which the OTA's and the
 transconductor's offsets set. With the time step quartered
-(`make recovery-reference`) ff_hot reads 4.7 uV against 7.5 uV.
+(`make recovery-reference`, run on commit c16d849) ff_hot reads 4.6 uV against 7.3 uV.
 
 Every supply rejection row comes from the psrr bench, which drives the pad
 from a 50 Ohm source returned to REF, at code 10. With the electrode
@@ -103,9 +103,9 @@ bench measures it so. The bench takes its worst over its points at 20 a
 decade, the last of which below 5 kHz is 4.47 kHz; its curve at 5.02 kHz
 reads 60.01 dB at ff_hot.
 
-The model's agreement at ff_hot moved from 1.65 to 4.09 % with commits dfe940a and 2ade0be,
-as the transistors' trimmed corner there moved from 93.4 to 94.6 Hz; the
-cause was not looked into.
+The model's agreement at ff_hot reads 4.08 %. It read 1.65 % before commits
+dfe940a and 2ade0be, with the transistors' trimmed corner there at 93.4 Hz
+against 94.5 Hz now; the cause was not looked into.
 
 The model's trim yield, 10000 draws at each process corner with the mismatch
 of the model bench's transistor samples, passed every draw on the circuit of commit ee7e382
