@@ -4,7 +4,8 @@ import math
 
 import gdstk
 
-from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, THICKOX, VIA1, VIA2, kit_pcell, label, main, rect
+from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, THICKOX, VIA1, VIA2, kit_pcell, label, main, rect,
+                 tie_column)
 
 
 def fb_gm(library, folder):
@@ -122,11 +123,9 @@ def fb_gm(library, folder):
     top.add(gdstk.Reference(tap, (left, y0 - 2.0)))
 
     # stand a 0.3 um tie column in each gap, from the strip to the top of the row, its pSD 0.4 um
-    # from the left neighbour's gate (pSD.j1) and clear of the gate tab; Metal1 bridges it to the strip
-    column = kit_pcell(library, "ptap1", {"w": "41.68u", "l": "0.3u"}, folder)
+    # from the left neighbour's gate (pSD.j1) and clear of the gate tab
     for x0 in origins[1:]:
-        top.add(gdstk.Reference(column, (x0 - 1.27, y0 - 1.0), rotation=math.pi / 2))
-        rect(top, METAL1, x0 - 1.55, y0 - 1.1, x0 - 1.29, y0 - 0.7)
+        tie_column(top, library, folder, x0 - 1.27, y0 - 1.0, 41.68)
     rect(top, THICKOX, left - 0.4, y0 - 2.6, right + 0.4, y0 + 40.95)
 
     # drop OUT straight from XM2's drain to XM4's drain

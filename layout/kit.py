@@ -2,6 +2,7 @@
 """Kit PCells and drawing helpers for the block layouts."""
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -87,6 +88,14 @@ def column_via(cell, column, y):
     rect(cell, METAL1, column + 0.02, y - 0.195, column + 0.28, y + 0.195)
     rect(cell, VIA1, column + 0.055, y - 0.095, column + 0.245, y + 0.095)
     rect(cell, METAL2, column - 0.045, y - 0.195, column + 0.345, y + 0.195)
+
+
+def tie_column(cell, library, folder, right, bottom, length):
+    """A 0.3 um substrate tie (the kit's ptap1) standing on a tie strip, its Activ from right - 0.3 to right."""
+    column = kit_pcell(library, "ptap1", {"w": f"{length:g}u", "l": "0.3u"}, folder)
+    cell.add(gdstk.Reference(column, (right, bottom), rotation=math.pi / 2))
+    # the PCell's Metal1 stops 0.2 short of its ends, so bridge it down to the strip's
+    rect(cell, METAL1, right - 0.28, bottom - 0.1, right - 0.02, bottom + 0.3)
 
 
 def gate_bar(cell, x0, x1, edge, side):

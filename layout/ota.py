@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Layout of the preamplifier OTA."""
-import math
-
 import gdstk
 
 from kit import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKOX, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
-                 VIA4, column_via, gate_bar, kit_pcell, label, main, rect, via)
+                 VIA4, column_via, gate_bar, kit_pcell, label, main, rect, tie_column, via)
 
 
 def ota(library, folder):
@@ -72,13 +70,9 @@ def ota(library, folder):
     tap = kit_pcell(library, "ptap1", {"w": "169.20u", "l": "1u"}, folder)
     top.add(gdstk.Reference(tap, (-5.5, 0)))
 
-    # stand a 0.3 um tie column in the middle of each gap, from the strip to the top of the units;
-    # Metal1 bridges it to the strip's Metal1
-    column = kit_pcell(library, "ptap1", {"w": "81u", "l": "0.3u"}, folder)
+    # stand a 0.3 um tie column in the middle of each gap, from the strip to the top of the units
     for k in range(len(order) - 1):
-        x = k * unit_pitch
-        top.add(gdstk.Reference(column, (x + 11.33, 1.0), rotation=math.pi / 2))
-        rect(top, METAL1, x + 11.05, 0.9, x + 11.31, 1.3)
+        tie_column(top, library, folder, k * unit_pitch + 11.33, 1.0, 81)
     rect(top, THICKOX, -0.5, 1.4, row_end + 0.5, unit_top + 1.3)
 
     # lay the load capacitor over the mirror, two units on OUT (TopMetal1) and ncl (Metal5)

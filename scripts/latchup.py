@@ -64,8 +64,6 @@ def worst_distance(nact, ptap):
     low, high = 0.0, LIMIT_UM
     while beyond(nact, ptap, high):
         low, high = high, 2 * high
-        if high > 1e4:
-            return None
     while high - low > STEP_UM:
         middle = (low + high) / 2
         if beyond(nact, ptap, middle):

@@ -11,14 +11,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "layout"))
 
 import latchup  # noqa: E402
+from kit import rect as box  # noqa: E402
 
 ACTIV, PSD, NWELL = latchup.ACTIV, latchup.PSD, latchup.NWELL
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def tie(cell, x0, y0, x1, y1):
